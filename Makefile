@@ -3,15 +3,22 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/micro_sieve.toml
 
 CELLS := $(basename $(notdir $(wildcard cells/*.cir)))
 SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+MODEL := model/ladder.py model/noise.py model/budget.py
+INTEGRATORS := $(foreach k,1 2 3 4,spice/int$(k).spice)
+PROBES := $(foreach k,1 2 3 4,build/pm/int$(k)_probe.spice)
+RTL := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 
-.PHONY: all cells netlists clean
+.PHONY: all cells netlists integrators rtl budget test pytest signoff main clean
 .DELETE_ON_ERROR:
+.SECONDARY: $(SCHEMATICS) $(SCHEMATICS:.sch=.sym)
 
-all: netlists
+all: netlists integrators $(PROBES) rtl
 
 # SCHEMATICS
 cells: $(SCHEMATICS)
@@ -27,6 +34,40 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
+
+# INTEGRATORS FROM THE MODEL'S CAPACITOR SET
+integrators: $(INTEGRATORS)
+
+$(INTEGRATORS) &: tools/intgen.py $(MODEL)
+	$(PYTHON) tools/intgen.py spice
+
+$(PROBES) &: tools/intgen.py $(MODEL)
+	$(PYTHON) tools/intgen.py --probe build/pm
+
+# CALIBRATION LOGIC FOR CO-SIMULATION
+rtl: build/rtl/sar_cal.vvp
+
+build/rtl/sar_cal.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(RTL)
+
+# NOISE PRE-ANALYSIS
+budget:
+	$(PYTHON) model/budget.py | tee doc/noise_budget.txt
+
+# TESTS AND SIGN-OFF
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+# THE WHOLE FILTER AT THE TYPICAL CORNER
+main: all
+	$(SIGNOFF) sim $(CONFIG) response --corner tt
+	$(PYTHON) tools/plot_response.py build/signoff/micro_sieve.sim.response/spec/response/tt/response.data build/main_tt.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,14 @@
+whole IP: power-up calibration with IN at the reference
+.include benches/whole_ip.inc
+
+vins ins 0 pwl(0 0 {tramp} {vdd/2})
+rin ins in 10k
+
+.control
+save out vref done en xdut.biasok xdut.int_reset
+tran 0.1u 0.99m 0 0.5u
+set wr_singlescale
+set wr_vecnames
+wrdata cal.data v(out) v(vref) v(done) v(en) v(xdut.biasok) v(xdut.int_reset)
+.endc
+.end

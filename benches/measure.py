@@ -1,0 +1,83 @@
+"""Waveform measurements for the bench decks: wrdata reading, one-bin DFT, edges, worst picks."""
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasureError(f"{path}: empty")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(v) for v in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or data.shape[0] < 2:
+        raise MeasureError(f"{path}: {len(names)} names but rows of another width or too few rows")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def column(columns, name):
+    for key, values in columns.items():
+        if key.lower() == name.lower():
+            return values
+    raise MeasureError(f"no column {name}")
+
+
+def tone(time, value, frequency, start, stop):
+    """Complex amplitude of one tone by a one-bin DFT over whole periods in [start, stop]."""
+    periods = (stop - start) * frequency
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise MeasureError(f"window of {periods:.4f} periods is not whole")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("window outside the waveform")
+    grid = np.linspace(start, stop, 64 * int(round(periods)) * 16 + 1)
+    sampled = np.interp(grid, time, value)
+    phasor = np.exp(-2j * math.pi * frequency * grid)
+    product = sampled * phasor
+    integral = np.sum((product[1:] + product[:-1]) * np.diff(grid)) / 2
+    return 2 * integral / (stop - start)
+
+
+def crossings(time, value, level, rising=True):
+    """Times where the waveform crosses the level upward (or downward), interpolated."""
+    above = value > level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def first_crossing(time, value, level, rising=True, after=None):
+    times = crossings(time, value, level, rising)
+    if after is not None:
+        times = times[times > after]
+    if times.size == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
+    return float(times[0])
+
+
+def mean_between(time, value, start, stop):
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError("mean window outside the waveform")
+    grid = np.linspace(start, stop, 2001)
+    return float(np.mean(np.interp(grid, time, value)))
+
+
+def worst(values, lowest=True):
+    """The lowest (or highest) of several figures; any missing figure fails."""
+    values = list(values)
+    if not values or any(v is None or not math.isfinite(v) for v in values):
+        raise MeasureError("a figure to compare is missing")
+    return min(values) if lowest else max(values)

@@ -1,0 +1,33 @@
+* Whole-IP harness shared by the response and cal decks: supplies, reference, clock, enable,
+* the device under test and the converter that loads OUT.
+.include spice/int1.spice
+.include spice/int2.spice
+.include spice/int3.spice
+.include spice/int4.spice
+.include spice/sieve_core.spice
+.include spice/sar_cal.spice
+.include spice/sieve.spice
+
+.param tramp=10u ten=30u
+
+* SUPPLIES AND REFERENCE
+vdda vdda 0 pwl(0 0 {tramp} {vdd})
+vddd vddd 0 pwl(0 0 {tramp} {vddd})
+vrefs vrefs 0 pwl(0 0 {tramp} {vdd/2})
+rref vrefs vref 1k
+
+* CLOCK AND ENABLE, 5 ns edges through 1 kOhm
+vclk clks 0 pulse(0 {vddd} 1u 5n 5n 995n 2u)
+rclk clks clk 1k
+ven ens 0 pwl(0 0 {ten} 0 {ten+5n} {vddd})
+ren ens en 1k
+
+* DEVICE UNDER TEST
+xdut in vref out clk en done vdda vddd 0 sieve
+
+* CONVERTER: 5 pF behind 1 kOhm, tracking 1 us in every 10 us
+vtrack track 0 pulse(0 1 0.3u 5n 5n 1u 10u)
+rconv out convin 1k
+sconv convin sample track 0 converter
+csample sample 0 5p
+.model converter sw vt=0.5 vh=0.1 ron=10 roff=1e12

@@ -1,0 +1,32 @@
+.subckt ota_fc4 INP INN OUT VBP VBPC VBNC VBN FOLDA FOLDB VDDA VSSA
+* TAIL AND INPUT PAIR
+XMT TAIL VBP VDDA VDDA sg13_hv_pmos w=32u l=4u ng=16 ; sixteen VBP units, 8 uA tail
+XM1 FOLDA INP TAIL TAIL sg13_hv_pmos w=240u l=1u ng=24 ; 240 um2 for 1/f noise, wide for gm
+XM2 FOLDB INN TAIL TAIL sg13_hv_pmos w=240u l=1u ng=24 ; matched to XM1
+* FOLDING SINKS
+* Two VBN-unit rows in series act as one 8 um long device, for a quarter of the 1/f noise.
+XMNA0 SA VBN VSSA VSSA sg13_hv_nmos w=20u l=4u ng=20 ; lower half of a 5 uA sink
+XMNA1 FOLDA VBN SA VSSA sg13_hv_nmos w=20u l=4u ng=20 ; upper half of the FOLDA sink
+XMNB0 SB VBN VSSA VSSA sg13_hv_nmos w=20u l=4u ng=20 ; matched to XMNA0
+XMNB1 FOLDB VBN SB VSSA sg13_hv_nmos w=20u l=4u ng=20 ; matched to XMNA1
+* NMOS CASCODES
+XMCA XA VBNC FOLDA VSSA sg13_hv_nmos w=4u l=0.5u ng=2 ; short and wide for the folding-node pole, 1 uA
+XMCB OUT VBNC FOLDB VSSA sg13_hv_nmos w=4u l=0.5u ng=2 ; matched to XMCA
+* PMOS CASCODE MIRROR
+XMPA PA XA VDDA VDDA sg13_hv_pmos w=2u l=3u ng=2 ; small for the mirror pole, long for 1/f noise
+XMPB PB XA VDDA VDDA sg13_hv_pmos w=2u l=3u ng=2 ; matched to XMPA
+XMQA XA VBPC PA VDDA sg13_hv_pmos w=8u l=0.5u ng=2 ; short and wide for the mirror pole
+XMQB OUT VBPC PB VDDA sg13_hv_pmos w=8u l=0.5u ng=2 ; matched to XMQA
+* OUTPUT LOAD
+XCL OUT VSSA cap_cmim w=28u l=28u ; 1.2 pF keeps 60 deg with unity feedback into 0.4 pF, bottom plate on VSSA
+* WIRE LOADS
+C1 TAIL VSSA 10f ; estimated wire load
+C2 FOLDA VSSA 10f ; estimated wire load
+C3 FOLDB VSSA 10f ; estimated wire load
+C4 SA VSSA 3f ; estimated wire load
+C5 SB VSSA 3f ; estimated wire load
+C6 XA VSSA 3f ; estimated wire load
+C7 PA VSSA 2f ; estimated wire load
+C8 PB VSSA 2f ; estimated wire load
+C9 OUT VSSA 5f ; estimated wire load
+.ends

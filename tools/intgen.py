@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""Type out the four integrators (spice/int1.spice .. int4.spice) from the model's chosen
+ladder and unit capacitor, so the netlists carry exactly the capacitor set the model holds."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+from ladder import PHASE  # noqa: E402
+from budget import choose  # noqa: E402
+
+PHASES = "PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB"
+BIAS = "VBP VBPC VBNC VBN"
+BOTTOM_PLATE = 0.03      # bottom-plate parasitic of a MIM unit, share of its value
+WIRE = {"vg": "10f", "plate": "10f", "out": "30f", "branch": "5f"}
+
+
+def phase_pair(phase):
+    """Signal and complement of a phase, e.g. PH1D -> PH1D PH1DB."""
+    return f"{phase} {phase}B"
+
+
+def sw(name, a, b, phase):
+    return f"x{name} {a} {b} {phase_pair(phase)} VDDA VSSA sw_tg"
+
+
+def integrator(k, ladder, side, unit, probe=False):
+    own, other = f"PH{PHASE[k]}", f"PH{3 - PHASE[k]}"
+    branches = ladder.into(k)
+    sources = [b.source for b in branches if b.source not in ("in", f"x{k}")]
+    inputs = (["IN", "CAL", "CALB"] if k == 1 else []) + [s.upper() for s in sources]
+    out = f"X{k}"
+    folds = "FOLDA FOLDB" if k == 1 else ""
+    ports = " ".join(inputs + [out, "VREF", PHASES, "INT_RESET INT_RESETB", BIAS, folds, "VDDA VSSA"])
+    ports = " ".join(ports.split())
+    name = f"int{k}"
+    if probe:
+        # loop probe for the pm bench: the OTA's inverting gate is brought out apart from VG
+        name, ports = f"int{k}_probe", ports + " VG PROBE"
+    lines = [f"* Typed out by tools/intgen.py from the model's capacitor set; edit the generator.",
+             f".subckt {name} {ports}"]
+
+    if k == 1:
+        lines += ["* INPUT MUX", "xmux_in IN INM CALB CAL VDDA VSSA sw_tg",
+                  sw("mux_ref", "VREF", "INM", "CAL")]
+
+    cap_bottom = f"{BOTTOM_PLATE * unit * 1e15:.1f}f"
+    for br in branches:
+        tag = br.source
+        source = "INM" if br.source == "in" else br.source.upper()
+        left = f"L_{tag}"
+        # non-inverting branches sample in the other phase, inverting ones in the own phase
+        sample, rest = (other, own) if br.sign > 0 else (own, other)
+        sign = "+" if br.sign > 0 else "-"
+        lines.append(f"* BRANCH {sign}{tag} {br.units} CU")
+        lines.append(sw(f"s_{tag}", source, left, sample + "D"))
+        lines.append(sw(f"r_{tag}", "VREF", left, rest + "D"))
+        for u in range(1, br.units + 1):
+            lines.append(f"xc_{tag}_{u} PLATE {left} cap_cmim w={side}u l={side}u")
+            lines.append(f"cb_{tag}_{u} {left} VSSA {cap_bottom}")
+        lines.append(f"cw_{tag} {left} VSSA {WIRE['branch']}")
+
+    lines += ["* SHARED TOP PLATES", sw("p_ref", "PLATE", "VREF", other), sw("p_vg", "PLATE", "VG", own),
+              f"cw_plate PLATE VSSA {WIRE['plate']}"]
+
+    lines.append(f"* INTEGRATING CAPACITOR {ladder.integrating[k]} CU")
+    for u in range(1, ladder.integrating[k] + 1):
+        lines.append(f"xci_{u} VG {out} cap_cmim w={side}u l={side}u")
+        lines.append(f"cbi_{u} {out} VSSA {cap_bottom}")
+    lines += ["* RESET", sw("reset", "VG", out, "INT_RESET")]
+
+    ota = "ota_fc4" if k == 4 else "ota_fc"
+    fold_nets = "FOLDA FOLDB" if k == 1 else "FA FB"
+    lines += ["* OTA", f"xota VREF {'PROBE' if probe else 'VG'} {out} {BIAS} {fold_nets} VDDA VSSA {ota}",
+              "* WIRE LOADS", f"cw_vg VG VSSA {WIRE['vg']}", f"cw_out {out} VSSA {WIRE['out']}",
+              f".ends {name}"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    probe = "--probe" in sys.argv
+    folders = [a for a in sys.argv[1:] if not a.startswith("--")]
+    ladder, side, unit = choose()
+    target = Path(folders[0] if folders else "spice")
+    target.mkdir(parents=True, exist_ok=True)
+    for k in range(1, 5):
+        name = f"int{k}_probe" if probe else f"int{k}"
+        (target / f"{name}.spice").write_text(integrator(k, ladder, int(side), unit, probe))
+
+
+if __name__ == "__main__":
+    main()
