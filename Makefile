@@ -23,6 +23,9 @@ all: netlists integrators $(PROBES) rtl
 # SCHEMATICS
 cells: $(SCHEMATICS)
 
+cells/trim_dac.cir: tools/dacgen.py
+	$(PYTHON) tools/dacgen.py >$@
+
 xschem/%.sch xschem/%.sym: cells/%.cir tools/schgen.py
 	$(PYTHON) tools/schgen.py $< xschem
 

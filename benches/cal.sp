@@ -1,6 +1,10 @@
 whole IP: power-up calibration with IN at the reference
 .include benches/whole_ip.inc
 
+* ENABLE 20 us after the ramp, 5 ns edge through 1 kOhm
+ven ens 0 pwl(0 0 30u 0 30.005u {vddd})
+ren ens en 1k
+
 vins ins 0 pwl(0 0 {tramp} {vdd/2})
 rin ins in 10k
 

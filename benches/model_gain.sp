@@ -1,14 +1,18 @@
-whole IP: power-up calibration, then a 5 kHz tone at 1 Vpp for the model's comparison
+whole IP: a 5 kHz tone at 1 Vpp through the filter, for the model's comparison
 .include benches/whole_ip.inc
 
-bsig ins 0 v = v(vrefs) + (time < 200u ? 0 : 0.5*sin(2*pi*5k*time))
+* EN stays low: the logic holds the mid code and the input mux passes IN, so the gain needs no
+* calibration run.
+ren en 0 1k
+
+bsig ins 0 v = v(vrefs) + (time < 100u ? 0 : 0.5*sin(2*pi*5k*time))
 rin ins in 10k
 
 .control
-save out in done
-tran 0.1u 1.6m 0 0.5u
+save out in
+tran 0.1u 0.6m 0 0.5u
 set wr_singlescale
 set wr_vecnames
-wrdata model_gain.data v(out) v(in) v(done)
+wrdata model_gain.data v(out) v(in)
 .endc
 .end

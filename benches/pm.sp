@@ -14,7 +14,7 @@ vhi hi 0 {vdd}
 
 .subckt ladder IN VREF OUT PH1 PH1B PH2 PH2B HI VDDA
 xbias VBP VBPC VBNC VBN IREF BIASOK VDDA 0 bias_cgm
-xdac IREF 0 0 0 0 HI 0 FOLDA FOLDB VDDA 0 trim_dac
+xdac IREF HI 0 0 0 0 HI FOLDB FOLDA VDDA 0 trim_dac
 xi1 IN 0 HI X2 X1 VREF PH1 PH1B PH1 PH1B PH2 PH2B PH2 PH2B 0 HI VBP VBPC VBNC VBN FOLDA FOLDB VDDA 0 VG1 P1 int1_probe
 xi2 X1 X3 X2 VREF PH1 PH1B PH1 PH1B PH2 PH2B PH2 PH2B 0 HI VBP VBPC VBNC VBN VDDA 0 VG2 P2 int2_probe
 xi3 X2 OUT X3 VREF PH1 PH1B PH1 PH1B PH2 PH2B PH2 PH2B 0 HI VBP VBPC VBNC VBN VDDA 0 VG3 P3 int3_probe
@@ -27,7 +27,7 @@ rdc1 X1 VG1 1g
 rdc2 X2 VG2 1g
 rdc3 X3 VG3 1g
 rdc4 OUT VG4 1g
-xcomp OUT VREF 0 HI CMPA VDDA 0 comp
+xcomp OUT VREF 0 HI CMPA VBP VBN VDDA 0 comp
 .ends
 
 * LADDER A: PH1 closed
@@ -50,11 +50,11 @@ cconv conv 0 5p
 .control
 op
 foreach k 1 2 3 4
-  alter @vinj$k.xa[acmag] = 1
-  alter @vinj$k.xb[acmag] = 1
-  ac dec 40 100 1g
-  let ta = -v(xa.vg$k)/v(xa.p$k)
-  let tb = -v(xb.vg$k)/v(xb.p$k)
+  alter @v.xa.vinj{$k}[acmag] = 1
+  alter @v.xb.vinj{$k}[acmag] = 1
+  ac dec 20 1k 300meg
+  let ta = -v(xa.vg{$k})/v(xa.p{$k})
+  let tb = -v(xb.vg{$k})/v(xb.p{$k})
   let maga = db(ta)
   let magb = db(tb)
   let pha = 180/pi*cph(ta)
@@ -65,14 +65,14 @@ foreach k 1 2 3 4
   meas ac phub find phb at=fub
   let pm1 = 180 + phua
   let pm2 = 180 + phub
-  echo "pm_int$k""_ph1 = $&pm1"
-  echo "pm_int$k""_ph2 = $&pm2"
+  echo pm_int{$k}_ph1 = $&pm1
+  echo pm_int{$k}_ph2 = $&pm2
   let f1 = fua/1e6
   let f2 = fub/1e6
-  echo "fu_int$k""_ph1_mhz = $&f1"
-  echo "fu_int$k""_ph2_mhz = $&f2"
-  alter @vinj$k.xa[acmag] = 0
-  alter @vinj$k.xb[acmag] = 0
+  echo fu_int{$k}_ph1_mhz = $&f1
+  echo fu_int{$k}_ph2_mhz = $&f2
+  alter @v.xa.vinj{$k}[acmag] = 0
+  alter @v.xb.vinj{$k}[acmag] = 0
   destroy
 end
 .endc

@@ -1,6 +1,10 @@
 whole IP: power-up calibration, then 10, 5 and 40 kHz tones at 1 Vpp
 .include benches/whole_ip.inc
 
+* ENABLE 20 us after the ramp, 5 ns edge through 1 kOhm
+ven ens 0 pwl(0 0 30u 0 30.005u {vddd})
+ren ens en 1k
+
 * IN through 10 kOhm: 10 kHz until 1.5 ms, 5 kHz until 2.0 ms, then 40 kHz, each from zero phase.
 * The input mux holds IN off the ladder while CAL is high.
 bsig ins 0 v = v(vrefs) + (time < 100u ? 0 : 0.5*(time < 1.5m ? sin(2*pi*10k*time)

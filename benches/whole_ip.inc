@@ -8,7 +8,7 @@
 .include spice/sar_cal.spice
 .include spice/sieve.spice
 
-.param tramp=10u ten=30u
+.param tramp=10u
 
 * SUPPLIES AND REFERENCE
 vdda vdda 0 pwl(0 0 {tramp} {vdd})
@@ -16,11 +16,9 @@ vddd vddd 0 pwl(0 0 {tramp} {vddd})
 vrefs vrefs 0 pwl(0 0 {tramp} {vdd/2})
 rref vrefs vref 1k
 
-* CLOCK AND ENABLE, 5 ns edges through 1 kOhm
+* CLOCK, 5 ns edges through 1 kOhm
 vclk clks 0 pulse(0 {vddd} 1u 5n 5n 995n 2u)
 rclk clks clk 1k
-ven ens 0 pwl(0 0 {ten} 0 {ten+5n} {vddd})
-ren ens en 1k
 
 * DEVICE UNDER TEST
 xdut in vref out clk en done vdda vddd 0 sieve

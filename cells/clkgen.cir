@@ -16,10 +16,10 @@ XNO1A PH1B E1 VSSA VSSA sg13_hv_nmos w=0.6u l=0.45u ng=1
 XPO1A PH1B E1 VDDA VDDA sg13_hv_pmos w=1.2u l=0.4u ng=1
 XNO1B PH1 PH1B VSSA VSSA sg13_hv_nmos w=0.6u l=0.45u ng=1 ; drives 80 fF of gates and wire
 XPO1B PH1 PH1B VDDA VDDA sg13_hv_pmos w=1.2u l=0.4u ng=1 ; drives 80 fF of gates and wire
-XNL1A L1N E1 VSSA VSSA sg13_hv_nmos w=0.3u l=3u ng=1 ; slow stage, sets the early-to-late delay
-XPL1A L1N E1 VDDA VDDA sg13_hv_pmos w=0.3u l=6u ng=1 ; slow stage, sets the early-to-late delay
-XNL1B L1 L1N VSSA VSSA sg13_hv_nmos w=0.3u l=3u ng=1 ; slow stage, sets the early-to-late delay
-XPL1B L1 L1N VDDA VDDA sg13_hv_pmos w=0.3u l=6u ng=1 ; slow stage, sets the early-to-late delay
+XNL1A L1N E1 VSSA VSSA sg13_hv_nmos w=0.3u l=4u ng=1 ; slow stage, sets the early-to-late delay
+XPL1A L1N E1 VDDA VDDA sg13_hv_pmos w=0.3u l=8u ng=1 ; slow stage, sets the early-to-late delay
+XNL1B L1 L1N VSSA VSSA sg13_hv_nmos w=0.3u l=4u ng=1 ; slow stage, sets the early-to-late delay
+XPL1B L1 L1N VDDA VDDA sg13_hv_pmos w=0.3u l=8u ng=1 ; slow stage, sets the early-to-late delay
 XND1A PH1DB L1 VSSA VSSA sg13_hv_nmos w=0.6u l=0.45u ng=1
 XPD1A PH1DB L1 VDDA VDDA sg13_hv_pmos w=1.2u l=0.4u ng=1
 XND1B PH1D PH1DB VSSA VSSA sg13_hv_nmos w=0.6u l=0.45u ng=1
@@ -38,10 +38,10 @@ XNO2A PH2B E2 VSSA VSSA sg13_hv_nmos w=0.6u l=0.45u ng=1
 XPO2A PH2B E2 VDDA VDDA sg13_hv_pmos w=1.2u l=0.4u ng=1
 XNO2B PH2 PH2B VSSA VSSA sg13_hv_nmos w=0.6u l=0.45u ng=1 ; drives 80 fF of gates and wire
 XPO2B PH2 PH2B VDDA VDDA sg13_hv_pmos w=1.2u l=0.4u ng=1 ; drives 80 fF of gates and wire
-XNL2A L2N E2 VSSA VSSA sg13_hv_nmos w=0.3u l=3u ng=1 ; slow stage, sets the early-to-late delay
-XPL2A L2N E2 VDDA VDDA sg13_hv_pmos w=0.3u l=6u ng=1 ; slow stage, sets the early-to-late delay
-XNL2B L2 L2N VSSA VSSA sg13_hv_nmos w=0.3u l=3u ng=1 ; slow stage, sets the early-to-late delay
-XPL2B L2 L2N VDDA VDDA sg13_hv_pmos w=0.3u l=6u ng=1 ; slow stage, sets the early-to-late delay
+XNL2A L2N E2 VSSA VSSA sg13_hv_nmos w=0.3u l=4u ng=1 ; slow stage, sets the early-to-late delay
+XPL2A L2N E2 VDDA VDDA sg13_hv_pmos w=0.3u l=8u ng=1 ; slow stage, sets the early-to-late delay
+XNL2B L2 L2N VSSA VSSA sg13_hv_nmos w=0.3u l=4u ng=1 ; slow stage, sets the early-to-late delay
+XPL2B L2 L2N VDDA VDDA sg13_hv_pmos w=0.3u l=8u ng=1 ; slow stage, sets the early-to-late delay
 XND2A PH2DB L2 VSSA VSSA sg13_hv_nmos w=0.6u l=0.45u ng=1
 XPD2A PH2DB L2 VDDA VDDA sg13_hv_pmos w=1.2u l=0.4u ng=1
 XND2B PH2D PH2DB VSSA VSSA sg13_hv_nmos w=0.6u l=0.45u ng=1

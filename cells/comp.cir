@@ -11,6 +11,11 @@ XM2 DP INN TAIL TAIL sg13_hv_pmos w=10u l=11u ng=2 ; 110 um2 for 0.6 mV offset s
 XML1 DM DM VSSA VSSA sg13_hv_nmos w=0.3u l=8u ng=1 ; strong inversion load, gain about 7
 XML2 DP DP VSSA VSSA sg13_hv_nmos w=0.3u l=8u ng=1 ; strong inversion load, gain about 7
 
+XCM DM VSSA cap_cmim w=11.5u l=11.5u ; 200 fF holds DM against latch kickback
+XCP DP VSSA cap_cmim w=11.5u l=11.5u ; 200 fF holds DP against latch kickback
+C11 DM VSSA 10f ; bottom plate of XCM
+C12 DP VSSA 10f ; bottom plate of XCP
+
 * STROBE GATING
 XNG1 CKB STROBE NG VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1
 XNG2 NG EN VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1

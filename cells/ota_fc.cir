@@ -1,8 +1,8 @@
 .subckt ota_fc INP INN OUT VBP VBPC VBNC VBN FOLDA FOLDB VDDA VSSA
 * TAIL AND INPUT PAIR
 XMT TAIL VBP VDDA VDDA sg13_hv_pmos w=16u l=4u ng=8 ; eight VBP units, 4 uA tail
-XM1 FOLDA INP TAIL TAIL sg13_hv_pmos w=200u l=1u ng=20 ; 200 um2 for 1/f noise near 1 uV/rtHz at 10 Hz, wide for gm
-XM2 FOLDB INN TAIL TAIL sg13_hv_pmos w=200u l=1u ng=20 ; matched to XM1
+XM1 FOLDA INP TAIL TAIL sg13_hv_pmos w=220u l=1u ng=22 ; 220 um2 for 1/f noise near 1 uV/rtHz at 10 Hz, wide for gm
+XM2 FOLDB INN TAIL TAIL sg13_hv_pmos w=220u l=1u ng=22 ; matched to XM1
 * FOLDING SINKS
 * Two VBN-unit rows in series act as one 8 um long device, for a quarter of the 1/f noise.
 XMNA0 SA VBN VSSA VSSA sg13_hv_nmos w=10u l=4u ng=10 ; lower half of a 2.5 uA sink
@@ -18,7 +18,7 @@ XMPB PB XA VDDA VDDA sg13_hv_pmos w=1u l=3u ng=1 ; matched to XMPA
 XMQA XA VBPC PA VDDA sg13_hv_pmos w=4u l=0.5u ng=1 ; short and wide for the mirror pole
 XMQB OUT VBPC PB VDDA sg13_hv_pmos w=4u l=0.5u ng=1 ; matched to XMQA
 * OUTPUT LOAD
-XCL OUT VSSA cap_cmim w=18u l=18u ; 0.5 pF keeps 60 deg with unity feedback into 0.5 pF, bottom plate on VSSA
+XCL OUT VSSA cap_cmim w=19u l=19u ; 0.55 pF keeps 60 deg with unity feedback into 0.5 pF, bottom plate on VSSA
 * WIRE LOADS
 C1 TAIL VSSA 8f ; estimated wire load
 C2 FOLDA VSSA 8f ; estimated wire load

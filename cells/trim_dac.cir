@@ -1,3 +1,4 @@
+* Typed out by tools/dacgen.py; edit the generator.
 .subckt trim_dac IREF CODE4 CODE3 CODE2 CODE1 CODE0 CAL FOLDA FOLDB VDDA VSSA
 * REFERENCE DIVIDER
 * Each stage divides by a count of equal devices, so the unit current keeps 1/36 of IREF

@@ -25,7 +25,8 @@ xls_bok BIASOK BIASOK_D VDDD VDDA VSSA ls_dn
 xls_cmp CMPA CMP_D VDDD VDDA VSSA ls_dn
 
 * TRIM DAC ON OTA1
-xdac IREF CODE4 CODE3 CODE2 CODE1 CODE0 CALA FOLDA FOLDB VDDA VSSA trim_dac
+* A higher code moves OTA1 as +0.6 mV at its INP would, so the folds are crossed to move OUT down
+xdac IREF CODE4 CODE3 CODE2 CODE1 CODE0 CALA FOLDB FOLDA VDDA VSSA trim_dac
 
 * LADDER
 xint1 IN CALA CALAB X2 X1 VREF PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB RSTA RSTAB
@@ -38,5 +39,22 @@ xint4 X3 OUT VREF PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB RSTA RSTAB
 + VBP VBPC VBNC VBN VDDA VSSA int4
 
 * COMPARATOR
-xcomp OUT VREF PH1 CALA CMPA VDDA VSSA comp
+xcomp OUT VREF PH1 CALA CMPA VBP VBN VDDA VSSA comp
+* WIRE LOADS
+* Estimated from the floorplan: VREF and the phases run along all four integrators.
+cw_vref VREF VSSA 200f
+cw_in IN VSSA 50f
+cw_out OUT VSSA 100f
+cw_ph1 PH1 VSSA 80f
+cw_ph1b PH1B VSSA 80f
+cw_ph1d PH1D VSSA 80f
+cw_ph1db PH1DB VSSA 80f
+cw_ph2 PH2 VSSA 80f
+cw_ph2b PH2B VSSA 80f
+cw_ph2d PH2D VSSA 80f
+cw_ph2db PH2DB VSSA 80f
+cw_cala CALA VSSA 20f
+cw_calab CALAB VSSA 20f
+cw_rsta RSTA VSSA 30f
+cw_rstab RSTAB VSSA 30f
 .ends sieve_core

@@ -78,3 +78,76 @@ def test_read_wrdata_garbled_and_missing(tmp_path):
         read_wrdata(CASES / "wrdata_garbled.txt")
     with pytest.raises(MeasureError):
         read_wrdata(tmp_path / "absent.txt")
+
+
+def write_columns(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[n] for n in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in r) for r in rows) + "\n")
+
+
+def test_response_figures_from_known_tones(tmp_path, monkeypatch):
+    import post
+    time = np.linspace(0, 2.3e-3, 230001)
+    vref = 1.65
+    gains = {10e3: 10 ** (-3.2 / 20), 5e3: 10 ** (-0.1 / 20), 40e3: 10 ** (-45.0 / 20)}
+    segment = np.where(time < 1.5e-3, 10e3, np.where(time < 2.0e-3, 5e3, 40e3))
+    start = np.where(time < 1.5e-3, 0.0, np.where(time < 2.0e-3, 1.5e-3, 2.0e-3))
+    phase = 2 * math.pi * segment * (time - start)
+    gain = np.vectorize(gains.get)(segment)
+    columns = {"time": time, "v(out)": vref + 0.5 * gain * np.sin(phase - 0.3),
+               "v(in)": vref + 0.5 * np.sin(phase), "v(vref)": np.full_like(time, vref),
+               "v(done)": np.where(time > 0.9e-3, 1.2, 0.0)}
+    write_columns(tmp_path / "response.data", columns)
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    figures = post.response(post.read_wrdata(tmp_path / "response.data"))
+    assert figures["gain_10k_err_db"] == pytest.approx(-3.2 - post.IDEAL_10K_DB, abs=0.01)
+    assert figures["gain_5k_err_db"] == pytest.approx(-0.1 - post.IDEAL_5K_DB, abs=0.01)
+    assert figures["atten_40k_db"] == pytest.approx(45.0, abs=0.05)
+    assert figures["done_us"] == pytest.approx(900, abs=1)
+
+
+def test_response_late_done_fails(tmp_path, monkeypatch):
+    import post
+    time = np.linspace(0, 2.3e-3, 2301)
+    columns = {"time": time, "v(out)": np.zeros_like(time), "v(in)": np.zeros_like(time),
+               "v(vref)": np.zeros_like(time), "v(done)": np.where(time > 1.2e-3, 1.2, 0.0)}
+    write_columns(tmp_path / "response.data", columns)
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    with pytest.raises(MeasureError):
+        post.response(post.read_wrdata(tmp_path / "response.data"))
+
+
+def test_cal_figures_from_a_known_run(tmp_path, monkeypatch):
+    import post
+    clock = post.CLOCK
+    time = np.linspace(0, 0.99e-3, 99001)
+    en_time, reset_end = 30e-6, 70e-6
+    done_time = reset_end + 400 * clock
+    # OUT sits 3 mV above VREF at mid code until the MSB decision, then 0.5 mV below after DONE
+    offset = np.where(time < reset_end + 64 * clock + 1e-6, 3e-3, np.where(time < done_time, 1e-3, -0.5e-3))
+    columns = {"time": time, "v(out)": 1.65 + offset, "v(vref)": np.full_like(time, 1.65),
+               "v(done)": np.where(time > done_time, 1.2, 0.0), "v(en)": np.where(time > en_time, 1.2, 0.0),
+               "v(xdut.biasok)": np.where(time > 15e-6, 1.2, 0.0),
+               "v(xdut.int_reset)": np.where((time > 38e-6) & (time < reset_end), 1.2, 0.0)}
+    write_columns(tmp_path / "cal.data", columns)
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    figures = post.cal(post.read_wrdata(tmp_path / "cal.data"))
+    assert figures["done_us"] == pytest.approx((done_time - en_time) * 1e6, abs=0.2)
+    assert figures["biasok_us"] == pytest.approx(15, abs=0.2)
+    assert figures["offset_before_mv"] == pytest.approx(3.0 - post.HALF_STEP_MV, abs=0.01)
+    assert figures["offset_after_mv"] == pytest.approx(0.5, abs=0.01)
+    assert figures["decision_bit4_mv"] == pytest.approx(3.0, abs=0.01)
+    assert figures["decision_bit3_mv"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_pm_picks_the_worse_phase():
+    import post
+    figures = {f"pm_int{k}_ph{p}": v for k in range(1, 5) for p, v in ((1, 60.0 + k), (2, 70.0 - k))}
+    assert post.pm(figures) == {"pm_int1_deg": 61.0, "pm_int2_deg": 62.0, "pm_int3_deg": 63.0,
+                                "pm_int4_deg": 64.0}
+    swapped = {f"pm_int{k}_ph{3 - p}": figures[f"pm_int{k}_ph{p}"] for k in range(1, 5) for p in (1, 2)}
+    assert post.pm(swapped) == post.pm(figures)
+    del figures["pm_int3_ph2"]
+    with pytest.raises(MeasureError):
+        post.pm(figures)

@@ -92,25 +92,25 @@ C {lab_pin.sym} 400 400 0 0 {name=l13_G lab=PH1B}
 C {lab_pin.sym} 440 370 0 1 {name=l13_S lab=VDDA}
 C {lab_pin.sym} 440 400 0 1 {name=l13_B lab=VDDA}
 T {drives 80 fF of gates and wire} 480 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 400 0 0 {name=NL1A model=sg13_hv_nmos spiceprefix=X w=0.3u l=3u ng=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 400 0 0 {name=NL1A model=sg13_hv_nmos spiceprefix=X w=0.3u l=4u ng=1}
 C {lab_pin.sym} 860 370 0 1 {name=l14_D lab=L1N}
 C {lab_pin.sym} 820 400 0 0 {name=l14_G lab=E1}
 C {lab_pin.sym} 860 430 0 1 {name=l14_S lab=VSSA}
 C {lab_pin.sym} 860 400 0 1 {name=l14_B lab=VSSA}
 T {slow stage, sets the early-to-late delay} 900 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 400 0 0 {name=PL1A model=sg13_hv_pmos spiceprefix=X w=0.3u l=6u ng=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 400 0 0 {name=PL1A model=sg13_hv_pmos spiceprefix=X w=0.3u l=8u ng=1}
 C {lab_pin.sym} 1280 430 0 1 {name=l15_D lab=L1N}
 C {lab_pin.sym} 1240 400 0 0 {name=l15_G lab=E1}
 C {lab_pin.sym} 1280 370 0 1 {name=l15_S lab=VDDA}
 C {lab_pin.sym} 1280 400 0 1 {name=l15_B lab=VDDA}
 T {slow stage, sets the early-to-late delay} 1320 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 400 0 0 {name=NL1B model=sg13_hv_nmos spiceprefix=X w=0.3u l=3u ng=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 400 0 0 {name=NL1B model=sg13_hv_nmos spiceprefix=X w=0.3u l=4u ng=1}
 C {lab_pin.sym} 1700 370 0 1 {name=l16_D lab=L1}
 C {lab_pin.sym} 1660 400 0 0 {name=l16_G lab=L1N}
 C {lab_pin.sym} 1700 430 0 1 {name=l16_S lab=VSSA}
 C {lab_pin.sym} 1700 400 0 1 {name=l16_B lab=VSSA}
 T {slow stage, sets the early-to-late delay} 1740 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 400 0 0 {name=PL1B model=sg13_hv_pmos spiceprefix=X w=0.3u l=6u ng=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 400 0 0 {name=PL1B model=sg13_hv_pmos spiceprefix=X w=0.3u l=8u ng=1}
 C {lab_pin.sym} 2120 430 0 1 {name=l17_D lab=L1}
 C {lab_pin.sym} 2080 400 0 0 {name=l17_G lab=L1N}
 C {lab_pin.sym} 2120 370 0 1 {name=l17_S lab=VDDA}
@@ -202,25 +202,25 @@ C {lab_pin.sym} 1240 1000 0 0 {name=l33_G lab=PH2B}
 C {lab_pin.sym} 1280 970 0 1 {name=l33_S lab=VDDA}
 C {lab_pin.sym} 1280 1000 0 1 {name=l33_B lab=VDDA}
 T {drives 80 fF of gates and wire} 1320 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1000 0 0 {name=NL2A model=sg13_hv_nmos spiceprefix=X w=0.3u l=3u ng=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1000 0 0 {name=NL2A model=sg13_hv_nmos spiceprefix=X w=0.3u l=4u ng=1}
 C {lab_pin.sym} 1700 970 0 1 {name=l34_D lab=L2N}
 C {lab_pin.sym} 1660 1000 0 0 {name=l34_G lab=E2}
 C {lab_pin.sym} 1700 1030 0 1 {name=l34_S lab=VSSA}
 C {lab_pin.sym} 1700 1000 0 1 {name=l34_B lab=VSSA}
 T {slow stage, sets the early-to-late delay} 1740 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1000 0 0 {name=PL2A model=sg13_hv_pmos spiceprefix=X w=0.3u l=6u ng=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1000 0 0 {name=PL2A model=sg13_hv_pmos spiceprefix=X w=0.3u l=8u ng=1}
 C {lab_pin.sym} 2120 1030 0 1 {name=l35_D lab=L2N}
 C {lab_pin.sym} 2080 1000 0 0 {name=l35_G lab=E2}
 C {lab_pin.sym} 2120 970 0 1 {name=l35_S lab=VDDA}
 C {lab_pin.sym} 2120 1000 0 1 {name=l35_B lab=VDDA}
 T {slow stage, sets the early-to-late delay} 2160 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=NL2B model=sg13_hv_nmos spiceprefix=X w=0.3u l=3u ng=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=NL2B model=sg13_hv_nmos spiceprefix=X w=0.3u l=4u ng=1}
 C {lab_pin.sym} 20 1170 0 1 {name=l36_D lab=L2}
 C {lab_pin.sym} -20 1200 0 0 {name=l36_G lab=L2N}
 C {lab_pin.sym} 20 1230 0 1 {name=l36_S lab=VSSA}
 C {lab_pin.sym} 20 1200 0 1 {name=l36_B lab=VSSA}
 T {slow stage, sets the early-to-late delay} 60 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1200 0 0 {name=PL2B model=sg13_hv_pmos spiceprefix=X w=0.3u l=6u ng=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1200 0 0 {name=PL2B model=sg13_hv_pmos spiceprefix=X w=0.3u l=8u ng=1}
 C {lab_pin.sym} 440 1230 0 1 {name=l37_D lab=L2}
 C {lab_pin.sym} 400 1200 0 0 {name=l37_G lab=L2N}
 C {lab_pin.sym} 440 1170 0 1 {name=l37_S lab=VDDA}

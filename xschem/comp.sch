@@ -60,190 +60,206 @@ C {lab_pin.sym} 400 200 0 0 {name=l7_G lab=DP}
 C {lab_pin.sym} 440 230 0 1 {name=l7_S lab=VSSA}
 C {lab_pin.sym} 440 200 0 1 {name=l7_B lab=VSSA}
 T {strong inversion load, gain about 7} 480 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 200 0 0 {name=NG1 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1}
-C {lab_pin.sym} 860 170 0 1 {name=l8_D lab=CKB}
-C {lab_pin.sym} 820 200 0 0 {name=l8_G lab=STROBE}
-C {lab_pin.sym} 860 230 0 1 {name=l8_S lab=NG}
-C {lab_pin.sym} 860 200 0 1 {name=l8_B lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 200 0 0 {name=NG2 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1}
-C {lab_pin.sym} 1280 170 0 1 {name=l9_D lab=NG}
-C {lab_pin.sym} 1240 200 0 0 {name=l9_G lab=EN}
-C {lab_pin.sym} 1280 230 0 1 {name=l9_S lab=VSSA}
-C {lab_pin.sym} 1280 200 0 1 {name=l9_B lab=VSSA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 200 0 0 {name=PG1 model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.4u ng=1}
-C {lab_pin.sym} 1700 230 0 1 {name=l10_D lab=CKB}
-C {lab_pin.sym} 1660 200 0 0 {name=l10_G lab=STROBE}
-C {lab_pin.sym} 1700 170 0 1 {name=l10_S lab=VDDA}
-C {lab_pin.sym} 1700 200 0 1 {name=l10_B lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 200 0 0 {name=PG2 model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.4u ng=1}
-C {lab_pin.sym} 2120 230 0 1 {name=l11_D lab=CKB}
-C {lab_pin.sym} 2080 200 0 0 {name=l11_G lab=EN}
-C {lab_pin.sym} 2120 170 0 1 {name=l11_S lab=VDDA}
-C {lab_pin.sym} 2120 200 0 1 {name=l11_B lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=NG3 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1}
-C {lab_pin.sym} 20 370 0 1 {name=l12_D lab=CK}
-C {lab_pin.sym} -20 400 0 0 {name=l12_G lab=CKB}
-C {lab_pin.sym} 20 430 0 1 {name=l12_S lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 840 200 0 0 {name=CM model=cap_cmim spiceprefix=X w=11.5u l=11.5u}
+C {lab_pin.sym} 840 170 0 0 {name=l8_c0 lab=DM}
+C {lab_pin.sym} 840 230 0 1 {name=l8_c1 lab=VSSA}
+T {200 fF holds DM against latch kickback} 900 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 200 0 0 {name=CP model=cap_cmim spiceprefix=X w=11.5u l=11.5u}
+C {lab_pin.sym} 1260 170 0 0 {name=l9_c0 lab=DP}
+C {lab_pin.sym} 1260 230 0 1 {name=l9_c1 lab=VSSA}
+T {200 fF holds DP against latch kickback} 1320 240 0 0 0.15 0.15 {}
+C {capa.sym} 1680 200 0 0 {name=C11 value=10f m=1}
+C {lab_pin.sym} 1680 170 0 0 {name=l10_p lab=DM}
+C {lab_pin.sym} 1680 230 0 1 {name=l10_m lab=VSSA}
+T {bottom plate of XCM} 1740 240 0 0 0.15 0.15 {}
+C {capa.sym} 2100 200 0 0 {name=C12 value=10f m=1}
+C {lab_pin.sym} 2100 170 0 0 {name=l11_p lab=DP}
+C {lab_pin.sym} 2100 230 0 1 {name=l11_m lab=VSSA}
+T {bottom plate of XCP} 2160 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=NG1 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1}
+C {lab_pin.sym} 20 370 0 1 {name=l12_D lab=CKB}
+C {lab_pin.sym} -20 400 0 0 {name=l12_G lab=STROBE}
+C {lab_pin.sym} 20 430 0 1 {name=l12_S lab=NG}
 C {lab_pin.sym} 20 400 0 1 {name=l12_B lab=VSSA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 400 0 0 {name=PG3 model=sg13_hv_pmos spiceprefix=X w=1u l=0.4u ng=1}
-C {lab_pin.sym} 440 430 0 1 {name=l13_D lab=CK}
-C {lab_pin.sym} 400 400 0 0 {name=l13_G lab=CKB}
-C {lab_pin.sym} 440 370 0 1 {name=l13_S lab=VDDA}
-C {lab_pin.sym} 440 400 0 1 {name=l13_B lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 400 0 0 {name=LT model=sg13_hv_pmos spiceprefix=X w=2u l=0.4u ng=1}
-C {lab_pin.sym} 860 430 0 1 {name=l14_D lab=LS}
-C {lab_pin.sym} 820 400 0 0 {name=l14_G lab=CKB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 400 0 0 {name=NG2 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1}
+C {lab_pin.sym} 440 370 0 1 {name=l13_D lab=NG}
+C {lab_pin.sym} 400 400 0 0 {name=l13_G lab=EN}
+C {lab_pin.sym} 440 430 0 1 {name=l13_S lab=VSSA}
+C {lab_pin.sym} 440 400 0 1 {name=l13_B lab=VSSA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 400 0 0 {name=PG1 model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.4u ng=1}
+C {lab_pin.sym} 860 430 0 1 {name=l14_D lab=CKB}
+C {lab_pin.sym} 820 400 0 0 {name=l14_G lab=STROBE}
 C {lab_pin.sym} 860 370 0 1 {name=l14_S lab=VDDA}
 C {lab_pin.sym} 860 400 0 1 {name=l14_B lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 400 0 0 {name=L1 model=sg13_hv_pmos spiceprefix=X w=2u l=1u ng=1}
-C {lab_pin.sym} 1280 430 0 1 {name=l15_D lab=X1}
-C {lab_pin.sym} 1240 400 0 0 {name=l15_G lab=DP}
-C {lab_pin.sym} 1280 370 0 1 {name=l15_S lab=LS}
-C {lab_pin.sym} 1280 400 0 1 {name=l15_B lab=LS}
-T {offset divided by the preamplifier gain} 1320 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 400 0 0 {name=L2 model=sg13_hv_pmos spiceprefix=X w=2u l=1u ng=1}
-C {lab_pin.sym} 1700 430 0 1 {name=l16_D lab=X2}
-C {lab_pin.sym} 1660 400 0 0 {name=l16_G lab=DM}
-C {lab_pin.sym} 1700 370 0 1 {name=l16_S lab=LS}
-C {lab_pin.sym} 1700 400 0 1 {name=l16_B lab=LS}
-T {offset divided by the preamplifier gain} 1740 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 400 0 0 {name=L3 model=sg13_hv_pmos spiceprefix=X w=1u l=0.4u ng=1}
-C {lab_pin.sym} 2120 430 0 1 {name=l17_D lab=OA}
-C {lab_pin.sym} 2080 400 0 0 {name=l17_G lab=OB}
-C {lab_pin.sym} 2120 370 0 1 {name=l17_S lab=X1}
-C {lab_pin.sym} 2120 400 0 1 {name=l17_B lab=LS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=L4 model=sg13_hv_pmos spiceprefix=X w=1u l=0.4u ng=1}
-C {lab_pin.sym} 20 630 0 1 {name=l18_D lab=OB}
-C {lab_pin.sym} -20 600 0 0 {name=l18_G lab=OA}
-C {lab_pin.sym} 20 570 0 1 {name=l18_S lab=X2}
-C {lab_pin.sym} 20 600 0 1 {name=l18_B lab=LS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 600 0 0 {name=L5 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1}
-C {lab_pin.sym} 440 570 0 1 {name=l19_D lab=OA}
-C {lab_pin.sym} 400 600 0 0 {name=l19_G lab=OB}
-C {lab_pin.sym} 440 630 0 1 {name=l19_S lab=VSSA}
-C {lab_pin.sym} 440 600 0 1 {name=l19_B lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 600 0 0 {name=L6 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1}
-C {lab_pin.sym} 860 570 0 1 {name=l20_D lab=OB}
-C {lab_pin.sym} 820 600 0 0 {name=l20_G lab=OA}
-C {lab_pin.sym} 860 630 0 1 {name=l20_S lab=VSSA}
-C {lab_pin.sym} 860 600 0 1 {name=l20_B lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 600 0 0 {name=R1 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
-C {lab_pin.sym} 1280 570 0 1 {name=l21_D lab=OA}
-C {lab_pin.sym} 1240 600 0 0 {name=l21_G lab=CKB}
-C {lab_pin.sym} 1280 630 0 1 {name=l21_S lab=VSSA}
-C {lab_pin.sym} 1280 600 0 1 {name=l21_B lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 600 0 0 {name=R2 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
-C {lab_pin.sym} 1700 570 0 1 {name=l22_D lab=OB}
-C {lab_pin.sym} 1660 600 0 0 {name=l22_G lab=CKB}
-C {lab_pin.sym} 1700 630 0 1 {name=l22_S lab=VSSA}
-C {lab_pin.sym} 1700 600 0 1 {name=l22_B lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 600 0 0 {name=R3 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
-C {lab_pin.sym} 2120 570 0 1 {name=l23_D lab=X1}
-C {lab_pin.sym} 2080 600 0 0 {name=l23_G lab=CKB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 400 0 0 {name=PG2 model=sg13_hv_pmos spiceprefix=X w=0.5u l=0.4u ng=1}
+C {lab_pin.sym} 1280 430 0 1 {name=l15_D lab=CKB}
+C {lab_pin.sym} 1240 400 0 0 {name=l15_G lab=EN}
+C {lab_pin.sym} 1280 370 0 1 {name=l15_S lab=VDDA}
+C {lab_pin.sym} 1280 400 0 1 {name=l15_B lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 400 0 0 {name=NG3 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1}
+C {lab_pin.sym} 1700 370 0 1 {name=l16_D lab=CK}
+C {lab_pin.sym} 1660 400 0 0 {name=l16_G lab=CKB}
+C {lab_pin.sym} 1700 430 0 1 {name=l16_S lab=VSSA}
+C {lab_pin.sym} 1700 400 0 1 {name=l16_B lab=VSSA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 400 0 0 {name=PG3 model=sg13_hv_pmos spiceprefix=X w=1u l=0.4u ng=1}
+C {lab_pin.sym} 2120 430 0 1 {name=l17_D lab=CK}
+C {lab_pin.sym} 2080 400 0 0 {name=l17_G lab=CKB}
+C {lab_pin.sym} 2120 370 0 1 {name=l17_S lab=VDDA}
+C {lab_pin.sym} 2120 400 0 1 {name=l17_B lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=LT model=sg13_hv_pmos spiceprefix=X w=2u l=0.4u ng=1}
+C {lab_pin.sym} 20 630 0 1 {name=l18_D lab=LS}
+C {lab_pin.sym} -20 600 0 0 {name=l18_G lab=CKB}
+C {lab_pin.sym} 20 570 0 1 {name=l18_S lab=VDDA}
+C {lab_pin.sym} 20 600 0 1 {name=l18_B lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 600 0 0 {name=L1 model=sg13_hv_pmos spiceprefix=X w=2u l=1u ng=1}
+C {lab_pin.sym} 440 630 0 1 {name=l19_D lab=X1}
+C {lab_pin.sym} 400 600 0 0 {name=l19_G lab=DP}
+C {lab_pin.sym} 440 570 0 1 {name=l19_S lab=LS}
+C {lab_pin.sym} 440 600 0 1 {name=l19_B lab=LS}
+T {offset divided by the preamplifier gain} 480 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 600 0 0 {name=L2 model=sg13_hv_pmos spiceprefix=X w=2u l=1u ng=1}
+C {lab_pin.sym} 860 630 0 1 {name=l20_D lab=X2}
+C {lab_pin.sym} 820 600 0 0 {name=l20_G lab=DM}
+C {lab_pin.sym} 860 570 0 1 {name=l20_S lab=LS}
+C {lab_pin.sym} 860 600 0 1 {name=l20_B lab=LS}
+T {offset divided by the preamplifier gain} 900 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 600 0 0 {name=L3 model=sg13_hv_pmos spiceprefix=X w=1u l=0.4u ng=1}
+C {lab_pin.sym} 1280 630 0 1 {name=l21_D lab=OA}
+C {lab_pin.sym} 1240 600 0 0 {name=l21_G lab=OB}
+C {lab_pin.sym} 1280 570 0 1 {name=l21_S lab=X1}
+C {lab_pin.sym} 1280 600 0 1 {name=l21_B lab=LS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 600 0 0 {name=L4 model=sg13_hv_pmos spiceprefix=X w=1u l=0.4u ng=1}
+C {lab_pin.sym} 1700 630 0 1 {name=l22_D lab=OB}
+C {lab_pin.sym} 1660 600 0 0 {name=l22_G lab=OA}
+C {lab_pin.sym} 1700 570 0 1 {name=l22_S lab=X2}
+C {lab_pin.sym} 1700 600 0 1 {name=l22_B lab=LS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 600 0 0 {name=L5 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1}
+C {lab_pin.sym} 2120 570 0 1 {name=l23_D lab=OA}
+C {lab_pin.sym} 2080 600 0 0 {name=l23_G lab=OB}
 C {lab_pin.sym} 2120 630 0 1 {name=l23_S lab=VSSA}
 C {lab_pin.sym} 2120 600 0 1 {name=l23_B lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=R4 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
-C {lab_pin.sym} 20 770 0 1 {name=l24_D lab=X2}
-C {lab_pin.sym} -20 800 0 0 {name=l24_G lab=CKB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=L6 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1}
+C {lab_pin.sym} 20 770 0 1 {name=l24_D lab=OB}
+C {lab_pin.sym} -20 800 0 0 {name=l24_G lab=OA}
 C {lab_pin.sym} 20 830 0 1 {name=l24_S lab=VSSA}
 C {lab_pin.sym} 20 800 0 1 {name=l24_B lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 800 0 0 {name=S1 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
-C {lab_pin.sym} 440 770 0 1 {name=l25_D lab=Q}
-C {lab_pin.sym} 400 800 0 0 {name=l25_G lab=OA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 800 0 0 {name=R1 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
+C {lab_pin.sym} 440 770 0 1 {name=l25_D lab=OA}
+C {lab_pin.sym} 400 800 0 0 {name=l25_G lab=CKB}
 C {lab_pin.sym} 440 830 0 1 {name=l25_S lab=VSSA}
 C {lab_pin.sym} 440 800 0 1 {name=l25_B lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 800 0 0 {name=S2 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
-C {lab_pin.sym} 860 770 0 1 {name=l26_D lab=Q}
-C {lab_pin.sym} 820 800 0 0 {name=l26_G lab=QB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 800 0 0 {name=R2 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
+C {lab_pin.sym} 860 770 0 1 {name=l26_D lab=OB}
+C {lab_pin.sym} 820 800 0 0 {name=l26_G lab=CKB}
 C {lab_pin.sym} 860 830 0 1 {name=l26_S lab=VSSA}
 C {lab_pin.sym} 860 800 0 1 {name=l26_B lab=VSSA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 800 0 0 {name=S3 model=sg13_hv_pmos spiceprefix=X w=0.6u l=0.4u ng=1}
-C {lab_pin.sym} 1280 830 0 1 {name=l27_D lab=QS1}
-C {lab_pin.sym} 1240 800 0 0 {name=l27_G lab=OA}
-C {lab_pin.sym} 1280 770 0 1 {name=l27_S lab=VDDA}
-C {lab_pin.sym} 1280 800 0 1 {name=l27_B lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 800 0 0 {name=S4 model=sg13_hv_pmos spiceprefix=X w=0.6u l=0.4u ng=1}
-C {lab_pin.sym} 1700 830 0 1 {name=l28_D lab=Q}
-C {lab_pin.sym} 1660 800 0 0 {name=l28_G lab=QB}
-C {lab_pin.sym} 1700 770 0 1 {name=l28_S lab=QS1}
-C {lab_pin.sym} 1700 800 0 1 {name=l28_B lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 800 0 0 {name=S5 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
-C {lab_pin.sym} 2120 770 0 1 {name=l29_D lab=QB}
-C {lab_pin.sym} 2080 800 0 0 {name=l29_G lab=OB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 800 0 0 {name=R3 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
+C {lab_pin.sym} 1280 770 0 1 {name=l27_D lab=X1}
+C {lab_pin.sym} 1240 800 0 0 {name=l27_G lab=CKB}
+C {lab_pin.sym} 1280 830 0 1 {name=l27_S lab=VSSA}
+C {lab_pin.sym} 1280 800 0 1 {name=l27_B lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 800 0 0 {name=R4 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
+C {lab_pin.sym} 1700 770 0 1 {name=l28_D lab=X2}
+C {lab_pin.sym} 1660 800 0 0 {name=l28_G lab=CKB}
+C {lab_pin.sym} 1700 830 0 1 {name=l28_S lab=VSSA}
+C {lab_pin.sym} 1700 800 0 1 {name=l28_B lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 800 0 0 {name=S1 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
+C {lab_pin.sym} 2120 770 0 1 {name=l29_D lab=Q}
+C {lab_pin.sym} 2080 800 0 0 {name=l29_G lab=OA}
 C {lab_pin.sym} 2120 830 0 1 {name=l29_S lab=VSSA}
 C {lab_pin.sym} 2120 800 0 1 {name=l29_B lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=S6 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
-C {lab_pin.sym} 20 970 0 1 {name=l30_D lab=QB}
-C {lab_pin.sym} -20 1000 0 0 {name=l30_G lab=Q}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=S2 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
+C {lab_pin.sym} 20 970 0 1 {name=l30_D lab=Q}
+C {lab_pin.sym} -20 1000 0 0 {name=l30_G lab=QB}
 C {lab_pin.sym} 20 1030 0 1 {name=l30_S lab=VSSA}
 C {lab_pin.sym} 20 1000 0 1 {name=l30_B lab=VSSA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1000 0 0 {name=S7 model=sg13_hv_pmos spiceprefix=X w=0.6u l=0.4u ng=1}
-C {lab_pin.sym} 440 1030 0 1 {name=l31_D lab=QS2}
-C {lab_pin.sym} 400 1000 0 0 {name=l31_G lab=OB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1000 0 0 {name=S3 model=sg13_hv_pmos spiceprefix=X w=0.6u l=0.4u ng=1}
+C {lab_pin.sym} 440 1030 0 1 {name=l31_D lab=QS1}
+C {lab_pin.sym} 400 1000 0 0 {name=l31_G lab=OA}
 C {lab_pin.sym} 440 970 0 1 {name=l31_S lab=VDDA}
 C {lab_pin.sym} 440 1000 0 1 {name=l31_B lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1000 0 0 {name=S8 model=sg13_hv_pmos spiceprefix=X w=0.6u l=0.4u ng=1}
-C {lab_pin.sym} 860 1030 0 1 {name=l32_D lab=QB}
-C {lab_pin.sym} 820 1000 0 0 {name=l32_G lab=Q}
-C {lab_pin.sym} 860 970 0 1 {name=l32_S lab=QS2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1000 0 0 {name=S4 model=sg13_hv_pmos spiceprefix=X w=0.6u l=0.4u ng=1}
+C {lab_pin.sym} 860 1030 0 1 {name=l32_D lab=Q}
+C {lab_pin.sym} 820 1000 0 0 {name=l32_G lab=QB}
+C {lab_pin.sym} 860 970 0 1 {name=l32_S lab=QS1}
 C {lab_pin.sym} 860 1000 0 1 {name=l32_B lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1000 0 0 {name=O1 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
-C {lab_pin.sym} 1280 970 0 1 {name=l33_D lab=OUTB}
-C {lab_pin.sym} 1240 1000 0 0 {name=l33_G lab=Q}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1000 0 0 {name=S5 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
+C {lab_pin.sym} 1280 970 0 1 {name=l33_D lab=QB}
+C {lab_pin.sym} 1240 1000 0 0 {name=l33_G lab=OB}
 C {lab_pin.sym} 1280 1030 0 1 {name=l33_S lab=VSSA}
 C {lab_pin.sym} 1280 1000 0 1 {name=l33_B lab=VSSA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1000 0 0 {name=O2 model=sg13_hv_pmos spiceprefix=X w=0.6u l=0.4u ng=1}
-C {lab_pin.sym} 1700 1030 0 1 {name=l34_D lab=OUTB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1000 0 0 {name=S6 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
+C {lab_pin.sym} 1700 970 0 1 {name=l34_D lab=QB}
 C {lab_pin.sym} 1660 1000 0 0 {name=l34_G lab=Q}
-C {lab_pin.sym} 1700 970 0 1 {name=l34_S lab=VDDA}
-C {lab_pin.sym} 1700 1000 0 1 {name=l34_B lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1000 0 0 {name=O3 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1}
-C {lab_pin.sym} 2120 970 0 1 {name=l35_D lab=OUTP}
-C {lab_pin.sym} 2080 1000 0 0 {name=l35_G lab=OUTB}
-C {lab_pin.sym} 2120 1030 0 1 {name=l35_S lab=VSSA}
-C {lab_pin.sym} 2120 1000 0 1 {name=l35_B lab=VSSA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=O4 model=sg13_hv_pmos spiceprefix=X w=1u l=0.4u ng=1}
-C {lab_pin.sym} 20 1230 0 1 {name=l36_D lab=OUTP}
-C {lab_pin.sym} -20 1200 0 0 {name=l36_G lab=OUTB}
-C {lab_pin.sym} 20 1170 0 1 {name=l36_S lab=VDDA}
+C {lab_pin.sym} 1700 1030 0 1 {name=l34_S lab=VSSA}
+C {lab_pin.sym} 1700 1000 0 1 {name=l34_B lab=VSSA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1000 0 0 {name=S7 model=sg13_hv_pmos spiceprefix=X w=0.6u l=0.4u ng=1}
+C {lab_pin.sym} 2120 1030 0 1 {name=l35_D lab=QS2}
+C {lab_pin.sym} 2080 1000 0 0 {name=l35_G lab=OB}
+C {lab_pin.sym} 2120 970 0 1 {name=l35_S lab=VDDA}
+C {lab_pin.sym} 2120 1000 0 1 {name=l35_B lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=S8 model=sg13_hv_pmos spiceprefix=X w=0.6u l=0.4u ng=1}
+C {lab_pin.sym} 20 1230 0 1 {name=l36_D lab=QB}
+C {lab_pin.sym} -20 1200 0 0 {name=l36_G lab=Q}
+C {lab_pin.sym} 20 1170 0 1 {name=l36_S lab=QS2}
 C {lab_pin.sym} 20 1200 0 1 {name=l36_B lab=VDDA}
-C {capa.sym} 420 1200 0 0 {name=C1 value=5f m=1}
-C {lab_pin.sym} 420 1170 0 0 {name=l37_p lab=TAIL}
-C {lab_pin.sym} 420 1230 0 1 {name=l37_m lab=VSSA}
-T {estimated wire load} 480 1240 0 0 0.15 0.15 {}
-C {capa.sym} 840 1200 0 0 {name=C2 value=3f m=1}
-C {lab_pin.sym} 840 1170 0 0 {name=l38_p lab=DM}
-C {lab_pin.sym} 840 1230 0 1 {name=l38_m lab=VSSA}
-T {estimated wire load} 900 1240 0 0 0.15 0.15 {}
-C {capa.sym} 1260 1200 0 0 {name=C3 value=3f m=1}
-C {lab_pin.sym} 1260 1170 0 0 {name=l39_p lab=DP}
-C {lab_pin.sym} 1260 1230 0 1 {name=l39_m lab=VSSA}
-T {estimated wire load} 1320 1240 0 0 0.15 0.15 {}
-C {capa.sym} 1680 1200 0 0 {name=C4 value=2f m=1}
-C {lab_pin.sym} 1680 1170 0 0 {name=l40_p lab=OA}
-C {lab_pin.sym} 1680 1230 0 1 {name=l40_m lab=VSSA}
-T {estimated wire load} 1740 1240 0 0 0.15 0.15 {}
-C {capa.sym} 2100 1200 0 0 {name=C5 value=2f m=1}
-C {lab_pin.sym} 2100 1170 0 0 {name=l41_p lab=OB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1200 0 0 {name=O1 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
+C {lab_pin.sym} 440 1170 0 1 {name=l37_D lab=OUTB}
+C {lab_pin.sym} 400 1200 0 0 {name=l37_G lab=Q}
+C {lab_pin.sym} 440 1230 0 1 {name=l37_S lab=VSSA}
+C {lab_pin.sym} 440 1200 0 1 {name=l37_B lab=VSSA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1200 0 0 {name=O2 model=sg13_hv_pmos spiceprefix=X w=0.6u l=0.4u ng=1}
+C {lab_pin.sym} 860 1230 0 1 {name=l38_D lab=OUTB}
+C {lab_pin.sym} 820 1200 0 0 {name=l38_G lab=Q}
+C {lab_pin.sym} 860 1170 0 1 {name=l38_S lab=VDDA}
+C {lab_pin.sym} 860 1200 0 1 {name=l38_B lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1200 0 0 {name=O3 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1}
+C {lab_pin.sym} 1280 1170 0 1 {name=l39_D lab=OUTP}
+C {lab_pin.sym} 1240 1200 0 0 {name=l39_G lab=OUTB}
+C {lab_pin.sym} 1280 1230 0 1 {name=l39_S lab=VSSA}
+C {lab_pin.sym} 1280 1200 0 1 {name=l39_B lab=VSSA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1200 0 0 {name=O4 model=sg13_hv_pmos spiceprefix=X w=1u l=0.4u ng=1}
+C {lab_pin.sym} 1700 1230 0 1 {name=l40_D lab=OUTP}
+C {lab_pin.sym} 1660 1200 0 0 {name=l40_G lab=OUTB}
+C {lab_pin.sym} 1700 1170 0 1 {name=l40_S lab=VDDA}
+C {lab_pin.sym} 1700 1200 0 1 {name=l40_B lab=VDDA}
+C {capa.sym} 2100 1200 0 0 {name=C1 value=5f m=1}
+C {lab_pin.sym} 2100 1170 0 0 {name=l41_p lab=TAIL}
 C {lab_pin.sym} 2100 1230 0 1 {name=l41_m lab=VSSA}
 T {estimated wire load} 2160 1240 0 0 0.15 0.15 {}
-C {capa.sym} 0 1400 0 0 {name=C6 value=2f m=1}
-C {lab_pin.sym} 0 1370 0 0 {name=l42_p lab=CK}
+C {capa.sym} 0 1400 0 0 {name=C2 value=3f m=1}
+C {lab_pin.sym} 0 1370 0 0 {name=l42_p lab=DM}
 C {lab_pin.sym} 0 1430 0 1 {name=l42_m lab=VSSA}
 T {estimated wire load} 60 1440 0 0 0.15 0.15 {}
-C {capa.sym} 420 1400 0 0 {name=C7 value=2f m=1}
-C {lab_pin.sym} 420 1370 0 0 {name=l43_p lab=CKB}
+C {capa.sym} 420 1400 0 0 {name=C3 value=3f m=1}
+C {lab_pin.sym} 420 1370 0 0 {name=l43_p lab=DP}
 C {lab_pin.sym} 420 1430 0 1 {name=l43_m lab=VSSA}
 T {estimated wire load} 480 1440 0 0 0.15 0.15 {}
-C {capa.sym} 840 1400 0 0 {name=C8 value=2f m=1}
-C {lab_pin.sym} 840 1370 0 0 {name=l44_p lab=Q}
+C {capa.sym} 840 1400 0 0 {name=C4 value=2f m=1}
+C {lab_pin.sym} 840 1370 0 0 {name=l44_p lab=OA}
 C {lab_pin.sym} 840 1430 0 1 {name=l44_m lab=VSSA}
 T {estimated wire load} 900 1440 0 0 0.15 0.15 {}
-C {capa.sym} 1260 1400 0 0 {name=C9 value=2f m=1}
-C {lab_pin.sym} 1260 1370 0 0 {name=l45_p lab=QB}
+C {capa.sym} 1260 1400 0 0 {name=C5 value=2f m=1}
+C {lab_pin.sym} 1260 1370 0 0 {name=l45_p lab=OB}
 C {lab_pin.sym} 1260 1430 0 1 {name=l45_m lab=VSSA}
 T {estimated wire load} 1320 1440 0 0 0.15 0.15 {}
-C {capa.sym} 1680 1400 0 0 {name=C10 value=2f m=1}
-C {lab_pin.sym} 1680 1370 0 0 {name=l46_p lab=SW}
+C {capa.sym} 1680 1400 0 0 {name=C6 value=2f m=1}
+C {lab_pin.sym} 1680 1370 0 0 {name=l46_p lab=CK}
 C {lab_pin.sym} 1680 1430 0 1 {name=l46_m lab=VSSA}
 T {estimated wire load} 1740 1440 0 0 0.15 0.15 {}
+C {capa.sym} 2100 1400 0 0 {name=C7 value=2f m=1}
+C {lab_pin.sym} 2100 1370 0 0 {name=l47_p lab=CKB}
+C {lab_pin.sym} 2100 1430 0 1 {name=l47_m lab=VSSA}
+T {estimated wire load} 2160 1440 0 0 0.15 0.15 {}
+C {capa.sym} 0 1600 0 0 {name=C8 value=2f m=1}
+C {lab_pin.sym} 0 1570 0 0 {name=l48_p lab=Q}
+C {lab_pin.sym} 0 1630 0 1 {name=l48_m lab=VSSA}
+T {estimated wire load} 60 1640 0 0 0.15 0.15 {}
+C {capa.sym} 420 1600 0 0 {name=C9 value=2f m=1}
+C {lab_pin.sym} 420 1570 0 0 {name=l49_p lab=QB}
+C {lab_pin.sym} 420 1630 0 1 {name=l49_m lab=VSSA}
+T {estimated wire load} 480 1640 0 0 0.15 0.15 {}
+C {capa.sym} 840 1600 0 0 {name=C10 value=2f m=1}
+C {lab_pin.sym} 840 1570 0 0 {name=l50_p lab=SW}
+C {lab_pin.sym} 840 1630 0 1 {name=l50_m lab=VSSA}
+T {estimated wire load} 900 1640 0 0 0.15 0.15 {}

@@ -22,13 +22,13 @@ C {lab_pin.sym} -20 0 0 0 {name=l0_G lab=VBP}
 C {lab_pin.sym} 20 -30 0 1 {name=l0_S lab=VDDA}
 C {lab_pin.sym} 20 0 0 1 {name=l0_B lab=VDDA}
 T {eight VBP units, 4 uA tail} 60 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 0 0 0 {name=M1 model=sg13_hv_pmos spiceprefix=X w=200u l=1u ng=20}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 0 0 0 {name=M1 model=sg13_hv_pmos spiceprefix=X w=220u l=1u ng=22}
 C {lab_pin.sym} 440 30 0 1 {name=l1_D lab=FOLDA}
 C {lab_pin.sym} 400 0 0 0 {name=l1_G lab=INP}
 C {lab_pin.sym} 440 -30 0 1 {name=l1_S lab=TAIL}
 C {lab_pin.sym} 440 0 0 1 {name=l1_B lab=TAIL}
-T {200 um2 for 1/f noise near 1 uV/rtHz at 10 Hz, wide for gm} 480 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=M2 model=sg13_hv_pmos spiceprefix=X w=200u l=1u ng=20}
+T {220 um2 for 1/f noise near 1 uV/rtHz at 10 Hz, wide for gm} 480 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 0 0 0 {name=M2 model=sg13_hv_pmos spiceprefix=X w=220u l=1u ng=22}
 C {lab_pin.sym} 860 30 0 1 {name=l2_D lab=FOLDB}
 C {lab_pin.sym} 820 0 0 0 {name=l2_G lab=INN}
 C {lab_pin.sym} 860 -30 0 1 {name=l2_S lab=TAIL}
@@ -94,10 +94,10 @@ C {lab_pin.sym} -20 400 0 0 {name=l12_G lab=VBPC}
 C {lab_pin.sym} 20 370 0 1 {name=l12_S lab=PB}
 C {lab_pin.sym} 20 400 0 1 {name=l12_B lab=VDDA}
 T {matched to XMQA} 60 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 420 400 0 0 {name=CL model=cap_cmim spiceprefix=X w=18u l=18u}
+C {sg13g2_pr/cap_cmim.sym} 420 400 0 0 {name=CL model=cap_cmim spiceprefix=X w=19u l=19u}
 C {lab_pin.sym} 420 370 0 0 {name=l13_c0 lab=OUT}
 C {lab_pin.sym} 420 430 0 1 {name=l13_c1 lab=VSSA}
-T {0.5 pF keeps 60 deg with unity feedback into 0.5 pF, bottom plate on VSSA} 480 440 0 0 0.15 0.15 {}
+T {0.55 pF keeps 60 deg with unity feedback into 0.5 pF, bottom plate on VSSA} 480 440 0 0 0.15 0.15 {}
 C {capa.sym} 840 400 0 0 {name=C1 value=8f m=1}
 C {lab_pin.sym} 840 370 0 0 {name=l14_p lab=TAIL}
 C {lab_pin.sym} 840 430 0 1 {name=l14_m lab=VSSA}
