@@ -1,0 +1,63 @@
+# Design failures
+
+Each entry gives the symptom, its cause and the fix. Figures are from schematic runs at the
+corner named.
+
+## OTA phase margin while holding
+- Symptom: 55 degrees with unity feedback into 0.5 pF, with a unit-sized PMOS mirror.
+- Cause: the mirror gate is a pole near 20 MHz (about 50 fF driven by a 6 uS cascode).
+- Fix: a smaller mirror (1u/3u), short wide cascodes and a 0.55 pF MIM at OUT. Now 64 degrees.
+
+## OTA 1/f noise
+- Symptom: 2.05 uV/rtHz at 10 Hz with a 30 um2 input pair.
+- Cause: the pair gave two thirds of it, the sinks and the mirror the rest.
+- Fix: a 220 um2 pair, sinks as two series rows of VBN units, mirror length 3 um. Now 0.87 uV at
+  tt and 0.99 uV at ff. The larger pair puts about 0.3 pF on OTA1's summing node.
+
+## Trim step spread over corners
+- Symptom: -36% and +38% at ss and ff.
+- Cause: units of 0.3u/32u mirrored from a 1u/4u reference drift on top of gm's 1/T.
+- Fix: divide by counts of equal devices. Now -22% and +20%, the spread of gm itself.
+
+## Comparator stuck at high current
+- Symptom: about 89 uA with EN low.
+- Cause: the symmetric set-reset latch left the operating point metastable at 1.4 V.
+- Fix: the comparator bench starts the latch from a stated state.
+
+## Latch reset on the wrong clock
+- Symptom: OUTP never changed.
+- Cause: the latch's reset devices were gated by CK, so they were on during evaluation.
+- Fix: gate them with CKB.
+
+## Self-biased comparator tail
+- Symptom: 4.5 uA with EN high.
+- Cause: a long NMOS with 3.3 V on its gate carried about 1 uA, mirrored four times.
+- Fix: a tail on VBP from the bias, switched by EN.
+
+## Comparator kickback
+- Symptom: 2.4 to 4.7 mV at INP and INN.
+- Cause: the latch's tail node swings rail to rail and couples onto the preamplifier's outputs,
+  then through the large pair's gate-drain capacitance.
+- Fix: 200 fF MIM on each preamplifier output. Now 0.35 to 0.49 mV.
+
+## Bias start-up stalled
+- Symptom: "timestep too small" on the detector node at tt with the 10 us ramp.
+- Cause: a strong start-up device pushed the core to about 7 uA in a stiff loop, and the bench's
+  replica loads forward-biased junctions while VDDA was still 0.
+- Fix: a longer start-up device (l = 10 um) and replica loads driven from VDDA.
+
+## Supply detector threshold spread
+- Symptom: three gate-source drops in series spread BIASOK's supply threshold by +-0.5 V over
+  the corners, above the 3.0 V minimum supply at ss.
+- Cause: each drop moves with process and temperature.
+- Fix: one PMOS and one NMOS diode, long and biased near their zero-temperature point. Now 2.72,
+  2.74 and 2.78 V at tt, ss and ff.
+
+## Calibration waits too short for the ladder's ringing
+- Symptom: the logic bench failed 22 checks: near the trip points of bits 3 and 2 the residual
+  reached half a step + 0.66 mV.
+- Cause: a trim step rings down through the slowest pole pair with a 42 us envelope, so 64 cycles
+  leave about 3 to 5% of the step (0.36 to 0.66 mV of the 12 mV bit-3 step).
+- Fix: keep 400 cycles but reschedule the waits: 32 cycles of settling after the reset, then 32,
+  100, 86, 70 and 64 cycles for bits 4 to 0. The MSB trial keeps the mid code, where the error
+  left from the reset scales with the offset itself. The bench passes with 0 failures.
