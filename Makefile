@@ -14,11 +14,19 @@ INTEGRATORS := $(foreach k,1 2 3 4,spice/int$(k).spice)
 PROBES := $(foreach k,1 2 3 4,build/pm/int$(k)_probe.spice)
 RTL := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 
-.PHONY: all cells netlists integrators rtl budget test pytest signoff main clean
+.PHONY: all setup cells netlists integrators rtl budget test pytest signoff main clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(SCHEMATICS) $(SCHEMATICS:.sch=.sym)
 
 all: netlists integrators $(PROBES) rtl
+
+# PYTHON PACKAGES
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # SCHEMATICS
 cells: $(SCHEMATICS)
@@ -55,20 +63,20 @@ build/rtl/sar_cal.vvp: $(RTL)
 	iverilog -g2012 -o $@ $(RTL)
 
 # NOISE PRE-ANALYSIS
-budget:
+budget: setup
 	$(PYTHON) model/budget.py | tee doc/noise_budget.txt
 
 # TESTS AND SIGN-OFF
 test: pytest signoff
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
 # THE WHOLE FILTER AT THE TYPICAL CORNER
-main: all
+main: setup all
 	$(SIGNOFF) sim $(CONFIG) response --corner tt
 	$(PYTHON) tools/plot_response.py build/signoff/micro_sieve.sim.response/spec/response/tt/response.data build/main_tt.png
 

@@ -8,8 +8,8 @@ XMT TAIL VBP SW VDDA sg13_hv_pmos w=1u l=4u ng=1 ; half unit, 0.25 uA
 * PREAMPLIFIER
 XM1 DM INP TAIL TAIL sg13_hv_pmos w=10u l=11u ng=2 ; 110 um2 for 0.6 mV offset sigma
 XM2 DP INN TAIL TAIL sg13_hv_pmos w=10u l=11u ng=2 ; 110 um2 for 0.6 mV offset sigma
-XML1 DM DM VSSA VSSA sg13_hv_nmos w=0.3u l=8u ng=1 ; strong inversion load, gain about 7
-XML2 DP DP VSSA VSSA sg13_hv_nmos w=0.3u l=8u ng=1 ; strong inversion load, gain about 7
+XML1 DM DM VSSA VSSA sg13_hv_nmos w=0.3u l=8u ng=1 ; strong inversion load, measured gain about 2
+XML2 DP DP VSSA VSSA sg13_hv_nmos w=0.3u l=8u ng=1 ; strong inversion load, measured gain about 2
 
 XCM DM VSSA cap_cmim w=11.5u l=11.5u ; 200 fF holds DM against latch kickback
 XCP DP VSSA cap_cmim w=11.5u l=11.5u ; 200 fF holds DP against latch kickback
@@ -37,21 +37,31 @@ XR2 OB CKB VSSA VSSA sg13_hv_nmos w=0.3u l=0.45u ng=1
 XR3 X1 CKB VSSA VSSA sg13_hv_nmos w=0.3u l=0.45u ng=1
 XR4 X2 CKB VSSA VSSA sg13_hv_nmos w=0.3u l=0.45u ng=1
 
+* LATCH OUTPUT BUFFERS
+* OA and OB drive only these inverters. A set-reset latch on OA and OB loads them according to the
+* held decision and makes each decision lean towards the opposite of the last one by about 0.8 mV.
+XI1 SA OA VSSA VSSA sg13_hv_nmos w=0.3u l=0.45u ng=1 ; minimum load on OA
+XI2 SA OA VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u ng=1 ; minimum load on OA
+XI3 SB OB VSSA VSSA sg13_hv_nmos w=0.3u l=0.45u ng=1 ; minimum load on OB
+XI4 SB OB VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u ng=1 ; minimum load on OB
+
 * SET-RESET LATCH
-XS1 Q OA VSSA VSSA sg13_hv_nmos w=0.3u l=0.45u ng=1
-XS2 Q QB VSSA VSSA sg13_hv_nmos w=0.3u l=0.45u ng=1
-XS3 QS1 OA VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u ng=1
-XS4 Q QB QS1 VDDA sg13_hv_pmos w=0.6u l=0.4u ng=1
-XS5 QB OB VSSA VSSA sg13_hv_nmos w=0.3u l=0.45u ng=1
-XS6 QB Q VSSA VSSA sg13_hv_nmos w=0.3u l=0.45u ng=1
-XS7 QS2 OB VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u ng=1
-XS8 QB Q QS2 VDDA sg13_hv_pmos w=0.6u l=0.4u ng=1
+XS1 Q SB VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u ng=1
+XS2 Q QB VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u ng=1
+XS3 Q SB QS1 VSSA sg13_hv_nmos w=0.3u l=0.45u ng=1
+XS4 QS1 QB VSSA VSSA sg13_hv_nmos w=0.3u l=0.45u ng=1
+XS5 QB SA VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u ng=1
+XS6 QB Q VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u ng=1
+XS7 QB SA QS2 VSSA sg13_hv_nmos w=0.3u l=0.45u ng=1
+XS8 QS2 Q VSSA VSSA sg13_hv_nmos w=0.3u l=0.45u ng=1
 
 * OUTPUT
 XO1 OUTB Q VSSA VSSA sg13_hv_nmos w=0.3u l=0.45u ng=1
 XO2 OUTB Q VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u ng=1
 XO3 OUTP OUTB VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1
 XO4 OUTP OUTB VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1
+XO5 QBD QB VSSA VSSA sg13_hv_nmos w=0.3u l=0.45u ng=1 ; dummy, loads QB like XO1 loads Q
+XO6 QBD QB VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u ng=1 ; dummy, loads QB like XO2 loads Q
 
 * WIRE LOADS
 C1 TAIL VSSA 5f ; estimated wire load
@@ -64,4 +74,6 @@ C7 CKB VSSA 2f ; estimated wire load
 C8 Q VSSA 2f ; estimated wire load
 C9 QB VSSA 2f ; estimated wire load
 C10 SW VSSA 2f ; estimated wire load
+C13 SA VSSA 2f ; estimated wire load
+C14 SB VSSA 2f ; estimated wire load
 .ends

@@ -53,13 +53,13 @@ C {lab_pin.sym} 20 170 0 1 {name=l6_D lab=DM}
 C {lab_pin.sym} -20 200 0 0 {name=l6_G lab=DM}
 C {lab_pin.sym} 20 230 0 1 {name=l6_S lab=VSSA}
 C {lab_pin.sym} 20 200 0 1 {name=l6_B lab=VSSA}
-T {strong inversion load, gain about 7} 60 240 0 0 0.15 0.15 {}
+T {strong inversion load, measured gain about 2} 60 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 200 0 0 {name=ML2 model=sg13_hv_nmos spiceprefix=X w=0.3u l=8u ng=1}
 C {lab_pin.sym} 440 170 0 1 {name=l7_D lab=DP}
 C {lab_pin.sym} 400 200 0 0 {name=l7_G lab=DP}
 C {lab_pin.sym} 440 230 0 1 {name=l7_S lab=VSSA}
 C {lab_pin.sym} 440 200 0 1 {name=l7_B lab=VSSA}
-T {strong inversion load, gain about 7} 480 240 0 0 0.15 0.15 {}
+T {strong inversion load, measured gain about 2} 480 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 840 200 0 0 {name=CM model=cap_cmim spiceprefix=X w=11.5u l=11.5u}
 C {lab_pin.sym} 840 170 0 0 {name=l8_c0 lab=DM}
 C {lab_pin.sym} 840 230 0 1 {name=l8_c1 lab=VSSA}
@@ -163,103 +163,147 @@ C {lab_pin.sym} 1700 770 0 1 {name=l28_D lab=X2}
 C {lab_pin.sym} 1660 800 0 0 {name=l28_G lab=CKB}
 C {lab_pin.sym} 1700 830 0 1 {name=l28_S lab=VSSA}
 C {lab_pin.sym} 1700 800 0 1 {name=l28_B lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 800 0 0 {name=S1 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
-C {lab_pin.sym} 2120 770 0 1 {name=l29_D lab=Q}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 800 0 0 {name=I1 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
+C {lab_pin.sym} 2120 770 0 1 {name=l29_D lab=SA}
 C {lab_pin.sym} 2080 800 0 0 {name=l29_G lab=OA}
 C {lab_pin.sym} 2120 830 0 1 {name=l29_S lab=VSSA}
 C {lab_pin.sym} 2120 800 0 1 {name=l29_B lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=S2 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
-C {lab_pin.sym} 20 970 0 1 {name=l30_D lab=Q}
-C {lab_pin.sym} -20 1000 0 0 {name=l30_G lab=QB}
-C {lab_pin.sym} 20 1030 0 1 {name=l30_S lab=VSSA}
-C {lab_pin.sym} 20 1000 0 1 {name=l30_B lab=VSSA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1000 0 0 {name=S3 model=sg13_hv_pmos spiceprefix=X w=0.6u l=0.4u ng=1}
-C {lab_pin.sym} 440 1030 0 1 {name=l31_D lab=QS1}
-C {lab_pin.sym} 400 1000 0 0 {name=l31_G lab=OA}
-C {lab_pin.sym} 440 970 0 1 {name=l31_S lab=VDDA}
-C {lab_pin.sym} 440 1000 0 1 {name=l31_B lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1000 0 0 {name=S4 model=sg13_hv_pmos spiceprefix=X w=0.6u l=0.4u ng=1}
-C {lab_pin.sym} 860 1030 0 1 {name=l32_D lab=Q}
-C {lab_pin.sym} 820 1000 0 0 {name=l32_G lab=QB}
-C {lab_pin.sym} 860 970 0 1 {name=l32_S lab=QS1}
+T {minimum load on OA} 2160 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1000 0 0 {name=I2 model=sg13_hv_pmos spiceprefix=X w=0.6u l=0.4u ng=1}
+C {lab_pin.sym} 20 1030 0 1 {name=l30_D lab=SA}
+C {lab_pin.sym} -20 1000 0 0 {name=l30_G lab=OA}
+C {lab_pin.sym} 20 970 0 1 {name=l30_S lab=VDDA}
+C {lab_pin.sym} 20 1000 0 1 {name=l30_B lab=VDDA}
+T {minimum load on OA} 60 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1000 0 0 {name=I3 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
+C {lab_pin.sym} 440 970 0 1 {name=l31_D lab=SB}
+C {lab_pin.sym} 400 1000 0 0 {name=l31_G lab=OB}
+C {lab_pin.sym} 440 1030 0 1 {name=l31_S lab=VSSA}
+C {lab_pin.sym} 440 1000 0 1 {name=l31_B lab=VSSA}
+T {minimum load on OB} 480 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1000 0 0 {name=I4 model=sg13_hv_pmos spiceprefix=X w=0.6u l=0.4u ng=1}
+C {lab_pin.sym} 860 1030 0 1 {name=l32_D lab=SB}
+C {lab_pin.sym} 820 1000 0 0 {name=l32_G lab=OB}
+C {lab_pin.sym} 860 970 0 1 {name=l32_S lab=VDDA}
 C {lab_pin.sym} 860 1000 0 1 {name=l32_B lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1000 0 0 {name=S5 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
-C {lab_pin.sym} 1280 970 0 1 {name=l33_D lab=QB}
-C {lab_pin.sym} 1240 1000 0 0 {name=l33_G lab=OB}
-C {lab_pin.sym} 1280 1030 0 1 {name=l33_S lab=VSSA}
-C {lab_pin.sym} 1280 1000 0 1 {name=l33_B lab=VSSA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1000 0 0 {name=S6 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
-C {lab_pin.sym} 1700 970 0 1 {name=l34_D lab=QB}
-C {lab_pin.sym} 1660 1000 0 0 {name=l34_G lab=Q}
-C {lab_pin.sym} 1700 1030 0 1 {name=l34_S lab=VSSA}
-C {lab_pin.sym} 1700 1000 0 1 {name=l34_B lab=VSSA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1000 0 0 {name=S7 model=sg13_hv_pmos spiceprefix=X w=0.6u l=0.4u ng=1}
-C {lab_pin.sym} 2120 1030 0 1 {name=l35_D lab=QS2}
-C {lab_pin.sym} 2080 1000 0 0 {name=l35_G lab=OB}
-C {lab_pin.sym} 2120 970 0 1 {name=l35_S lab=VDDA}
-C {lab_pin.sym} 2120 1000 0 1 {name=l35_B lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=S8 model=sg13_hv_pmos spiceprefix=X w=0.6u l=0.4u ng=1}
-C {lab_pin.sym} 20 1230 0 1 {name=l36_D lab=QB}
-C {lab_pin.sym} -20 1200 0 0 {name=l36_G lab=Q}
-C {lab_pin.sym} 20 1170 0 1 {name=l36_S lab=QS2}
-C {lab_pin.sym} 20 1200 0 1 {name=l36_B lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 1200 0 0 {name=O1 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
-C {lab_pin.sym} 440 1170 0 1 {name=l37_D lab=OUTB}
-C {lab_pin.sym} 400 1200 0 0 {name=l37_G lab=Q}
-C {lab_pin.sym} 440 1230 0 1 {name=l37_S lab=VSSA}
-C {lab_pin.sym} 440 1200 0 1 {name=l37_B lab=VSSA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1200 0 0 {name=O2 model=sg13_hv_pmos spiceprefix=X w=0.6u l=0.4u ng=1}
-C {lab_pin.sym} 860 1230 0 1 {name=l38_D lab=OUTB}
+T {minimum load on OB} 900 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1000 0 0 {name=S1 model=sg13_hv_pmos spiceprefix=X w=0.6u l=0.4u ng=1}
+C {lab_pin.sym} 1280 1030 0 1 {name=l33_D lab=Q}
+C {lab_pin.sym} 1240 1000 0 0 {name=l33_G lab=SB}
+C {lab_pin.sym} 1280 970 0 1 {name=l33_S lab=VDDA}
+C {lab_pin.sym} 1280 1000 0 1 {name=l33_B lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1000 0 0 {name=S2 model=sg13_hv_pmos spiceprefix=X w=0.6u l=0.4u ng=1}
+C {lab_pin.sym} 1700 1030 0 1 {name=l34_D lab=Q}
+C {lab_pin.sym} 1660 1000 0 0 {name=l34_G lab=QB}
+C {lab_pin.sym} 1700 970 0 1 {name=l34_S lab=VDDA}
+C {lab_pin.sym} 1700 1000 0 1 {name=l34_B lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1000 0 0 {name=S3 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
+C {lab_pin.sym} 2120 970 0 1 {name=l35_D lab=Q}
+C {lab_pin.sym} 2080 1000 0 0 {name=l35_G lab=SB}
+C {lab_pin.sym} 2120 1030 0 1 {name=l35_S lab=QS1}
+C {lab_pin.sym} 2120 1000 0 1 {name=l35_B lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=S4 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
+C {lab_pin.sym} 20 1170 0 1 {name=l36_D lab=QS1}
+C {lab_pin.sym} -20 1200 0 0 {name=l36_G lab=QB}
+C {lab_pin.sym} 20 1230 0 1 {name=l36_S lab=VSSA}
+C {lab_pin.sym} 20 1200 0 1 {name=l36_B lab=VSSA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1200 0 0 {name=S5 model=sg13_hv_pmos spiceprefix=X w=0.6u l=0.4u ng=1}
+C {lab_pin.sym} 440 1230 0 1 {name=l37_D lab=QB}
+C {lab_pin.sym} 400 1200 0 0 {name=l37_G lab=SA}
+C {lab_pin.sym} 440 1170 0 1 {name=l37_S lab=VDDA}
+C {lab_pin.sym} 440 1200 0 1 {name=l37_B lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1200 0 0 {name=S6 model=sg13_hv_pmos spiceprefix=X w=0.6u l=0.4u ng=1}
+C {lab_pin.sym} 860 1230 0 1 {name=l38_D lab=QB}
 C {lab_pin.sym} 820 1200 0 0 {name=l38_G lab=Q}
 C {lab_pin.sym} 860 1170 0 1 {name=l38_S lab=VDDA}
 C {lab_pin.sym} 860 1200 0 1 {name=l38_B lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1200 0 0 {name=O3 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1}
-C {lab_pin.sym} 1280 1170 0 1 {name=l39_D lab=OUTP}
-C {lab_pin.sym} 1240 1200 0 0 {name=l39_G lab=OUTB}
-C {lab_pin.sym} 1280 1230 0 1 {name=l39_S lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1200 0 0 {name=S7 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
+C {lab_pin.sym} 1280 1170 0 1 {name=l39_D lab=QB}
+C {lab_pin.sym} 1240 1200 0 0 {name=l39_G lab=SA}
+C {lab_pin.sym} 1280 1230 0 1 {name=l39_S lab=QS2}
 C {lab_pin.sym} 1280 1200 0 1 {name=l39_B lab=VSSA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1200 0 0 {name=O4 model=sg13_hv_pmos spiceprefix=X w=1u l=0.4u ng=1}
-C {lab_pin.sym} 1700 1230 0 1 {name=l40_D lab=OUTP}
-C {lab_pin.sym} 1660 1200 0 0 {name=l40_G lab=OUTB}
-C {lab_pin.sym} 1700 1170 0 1 {name=l40_S lab=VDDA}
-C {lab_pin.sym} 1700 1200 0 1 {name=l40_B lab=VDDA}
-C {capa.sym} 2100 1200 0 0 {name=C1 value=5f m=1}
-C {lab_pin.sym} 2100 1170 0 0 {name=l41_p lab=TAIL}
-C {lab_pin.sym} 2100 1230 0 1 {name=l41_m lab=VSSA}
-T {estimated wire load} 2160 1240 0 0 0.15 0.15 {}
-C {capa.sym} 0 1400 0 0 {name=C2 value=3f m=1}
-C {lab_pin.sym} 0 1370 0 0 {name=l42_p lab=DM}
-C {lab_pin.sym} 0 1430 0 1 {name=l42_m lab=VSSA}
-T {estimated wire load} 60 1440 0 0 0.15 0.15 {}
-C {capa.sym} 420 1400 0 0 {name=C3 value=3f m=1}
-C {lab_pin.sym} 420 1370 0 0 {name=l43_p lab=DP}
-C {lab_pin.sym} 420 1430 0 1 {name=l43_m lab=VSSA}
-T {estimated wire load} 480 1440 0 0 0.15 0.15 {}
-C {capa.sym} 840 1400 0 0 {name=C4 value=2f m=1}
-C {lab_pin.sym} 840 1370 0 0 {name=l44_p lab=OA}
-C {lab_pin.sym} 840 1430 0 1 {name=l44_m lab=VSSA}
-T {estimated wire load} 900 1440 0 0 0.15 0.15 {}
-C {capa.sym} 1260 1400 0 0 {name=C5 value=2f m=1}
-C {lab_pin.sym} 1260 1370 0 0 {name=l45_p lab=OB}
-C {lab_pin.sym} 1260 1430 0 1 {name=l45_m lab=VSSA}
-T {estimated wire load} 1320 1440 0 0 0.15 0.15 {}
-C {capa.sym} 1680 1400 0 0 {name=C6 value=2f m=1}
-C {lab_pin.sym} 1680 1370 0 0 {name=l46_p lab=CK}
-C {lab_pin.sym} 1680 1430 0 1 {name=l46_m lab=VSSA}
-T {estimated wire load} 1740 1440 0 0 0.15 0.15 {}
-C {capa.sym} 2100 1400 0 0 {name=C7 value=2f m=1}
-C {lab_pin.sym} 2100 1370 0 0 {name=l47_p lab=CKB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1200 0 0 {name=S8 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
+C {lab_pin.sym} 1700 1170 0 1 {name=l40_D lab=QS2}
+C {lab_pin.sym} 1660 1200 0 0 {name=l40_G lab=Q}
+C {lab_pin.sym} 1700 1230 0 1 {name=l40_S lab=VSSA}
+C {lab_pin.sym} 1700 1200 0 1 {name=l40_B lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1200 0 0 {name=O1 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
+C {lab_pin.sym} 2120 1170 0 1 {name=l41_D lab=OUTB}
+C {lab_pin.sym} 2080 1200 0 0 {name=l41_G lab=Q}
+C {lab_pin.sym} 2120 1230 0 1 {name=l41_S lab=VSSA}
+C {lab_pin.sym} 2120 1200 0 1 {name=l41_B lab=VSSA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1400 0 0 {name=O2 model=sg13_hv_pmos spiceprefix=X w=0.6u l=0.4u ng=1}
+C {lab_pin.sym} 20 1430 0 1 {name=l42_D lab=OUTB}
+C {lab_pin.sym} -20 1400 0 0 {name=l42_G lab=Q}
+C {lab_pin.sym} 20 1370 0 1 {name=l42_S lab=VDDA}
+C {lab_pin.sym} 20 1400 0 1 {name=l42_B lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 1400 0 0 {name=O3 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1}
+C {lab_pin.sym} 440 1370 0 1 {name=l43_D lab=OUTP}
+C {lab_pin.sym} 400 1400 0 0 {name=l43_G lab=OUTB}
+C {lab_pin.sym} 440 1430 0 1 {name=l43_S lab=VSSA}
+C {lab_pin.sym} 440 1400 0 1 {name=l43_B lab=VSSA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1400 0 0 {name=O4 model=sg13_hv_pmos spiceprefix=X w=1u l=0.4u ng=1}
+C {lab_pin.sym} 860 1430 0 1 {name=l44_D lab=OUTP}
+C {lab_pin.sym} 820 1400 0 0 {name=l44_G lab=OUTB}
+C {lab_pin.sym} 860 1370 0 1 {name=l44_S lab=VDDA}
+C {lab_pin.sym} 860 1400 0 1 {name=l44_B lab=VDDA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 1400 0 0 {name=O5 model=sg13_hv_nmos spiceprefix=X w=0.3u l=0.45u ng=1}
+C {lab_pin.sym} 1280 1370 0 1 {name=l45_D lab=QBD}
+C {lab_pin.sym} 1240 1400 0 0 {name=l45_G lab=QB}
+C {lab_pin.sym} 1280 1430 0 1 {name=l45_S lab=VSSA}
+C {lab_pin.sym} 1280 1400 0 1 {name=l45_B lab=VSSA}
+T {dummy, loads QB like XO1 loads Q} 1320 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1400 0 0 {name=O6 model=sg13_hv_pmos spiceprefix=X w=0.6u l=0.4u ng=1}
+C {lab_pin.sym} 1700 1430 0 1 {name=l46_D lab=QBD}
+C {lab_pin.sym} 1660 1400 0 0 {name=l46_G lab=QB}
+C {lab_pin.sym} 1700 1370 0 1 {name=l46_S lab=VDDA}
+C {lab_pin.sym} 1700 1400 0 1 {name=l46_B lab=VDDA}
+T {dummy, loads QB like XO2 loads Q} 1740 1440 0 0 0.15 0.15 {}
+C {capa.sym} 2100 1400 0 0 {name=C1 value=5f m=1}
+C {lab_pin.sym} 2100 1370 0 0 {name=l47_p lab=TAIL}
 C {lab_pin.sym} 2100 1430 0 1 {name=l47_m lab=VSSA}
 T {estimated wire load} 2160 1440 0 0 0.15 0.15 {}
-C {capa.sym} 0 1600 0 0 {name=C8 value=2f m=1}
-C {lab_pin.sym} 0 1570 0 0 {name=l48_p lab=Q}
+C {capa.sym} 0 1600 0 0 {name=C2 value=3f m=1}
+C {lab_pin.sym} 0 1570 0 0 {name=l48_p lab=DM}
 C {lab_pin.sym} 0 1630 0 1 {name=l48_m lab=VSSA}
 T {estimated wire load} 60 1640 0 0 0.15 0.15 {}
-C {capa.sym} 420 1600 0 0 {name=C9 value=2f m=1}
-C {lab_pin.sym} 420 1570 0 0 {name=l49_p lab=QB}
+C {capa.sym} 420 1600 0 0 {name=C3 value=3f m=1}
+C {lab_pin.sym} 420 1570 0 0 {name=l49_p lab=DP}
 C {lab_pin.sym} 420 1630 0 1 {name=l49_m lab=VSSA}
 T {estimated wire load} 480 1640 0 0 0.15 0.15 {}
-C {capa.sym} 840 1600 0 0 {name=C10 value=2f m=1}
-C {lab_pin.sym} 840 1570 0 0 {name=l50_p lab=SW}
+C {capa.sym} 840 1600 0 0 {name=C4 value=2f m=1}
+C {lab_pin.sym} 840 1570 0 0 {name=l50_p lab=OA}
 C {lab_pin.sym} 840 1630 0 1 {name=l50_m lab=VSSA}
 T {estimated wire load} 900 1640 0 0 0.15 0.15 {}
+C {capa.sym} 1260 1600 0 0 {name=C5 value=2f m=1}
+C {lab_pin.sym} 1260 1570 0 0 {name=l51_p lab=OB}
+C {lab_pin.sym} 1260 1630 0 1 {name=l51_m lab=VSSA}
+T {estimated wire load} 1320 1640 0 0 0.15 0.15 {}
+C {capa.sym} 1680 1600 0 0 {name=C6 value=2f m=1}
+C {lab_pin.sym} 1680 1570 0 0 {name=l52_p lab=CK}
+C {lab_pin.sym} 1680 1630 0 1 {name=l52_m lab=VSSA}
+T {estimated wire load} 1740 1640 0 0 0.15 0.15 {}
+C {capa.sym} 2100 1600 0 0 {name=C7 value=2f m=1}
+C {lab_pin.sym} 2100 1570 0 0 {name=l53_p lab=CKB}
+C {lab_pin.sym} 2100 1630 0 1 {name=l53_m lab=VSSA}
+T {estimated wire load} 2160 1640 0 0 0.15 0.15 {}
+C {capa.sym} 0 1800 0 0 {name=C8 value=2f m=1}
+C {lab_pin.sym} 0 1770 0 0 {name=l54_p lab=Q}
+C {lab_pin.sym} 0 1830 0 1 {name=l54_m lab=VSSA}
+T {estimated wire load} 60 1840 0 0 0.15 0.15 {}
+C {capa.sym} 420 1800 0 0 {name=C9 value=2f m=1}
+C {lab_pin.sym} 420 1770 0 0 {name=l55_p lab=QB}
+C {lab_pin.sym} 420 1830 0 1 {name=l55_m lab=VSSA}
+T {estimated wire load} 480 1840 0 0 0.15 0.15 {}
+C {capa.sym} 840 1800 0 0 {name=C10 value=2f m=1}
+C {lab_pin.sym} 840 1770 0 0 {name=l56_p lab=SW}
+C {lab_pin.sym} 840 1830 0 1 {name=l56_m lab=VSSA}
+T {estimated wire load} 900 1840 0 0 0.15 0.15 {}
+C {capa.sym} 1260 1800 0 0 {name=C13 value=2f m=1}
+C {lab_pin.sym} 1260 1770 0 0 {name=l57_p lab=SA}
+C {lab_pin.sym} 1260 1830 0 1 {name=l57_m lab=VSSA}
+T {estimated wire load} 1320 1840 0 0 0.15 0.15 {}
+C {capa.sym} 1680 1800 0 0 {name=C14 value=2f m=1}
+C {lab_pin.sym} 1680 1770 0 0 {name=l58_p lab=SB}
+C {lab_pin.sym} 1680 1830 0 1 {name=l58_m lab=VSSA}
+T {estimated wire load} 1740 1840 0 0 0.15 0.15 {}

@@ -61,3 +61,11 @@ corner named.
 - Fix: keep 400 cycles but reschedule the waits: 32 cycles of settling after the reset, then 32,
   100, 86, 70 and 64 cycles for bits 4 to 0. The MSB trial keeps the mid code, where the error
   left from the reset scales with the offset itself. The bench passes with 0 failures.
+
+## Comparator trip offset from the held decision
+- Symptom: trip point -0.75, -0.45 and -1.05 mV at tt, ss and ff with mismatch off. With a fixed
+  input inside about +-0.8 mV the decisions alternated from one strobe to the next.
+- Cause: the set-reset latch on the dynamic latch's outputs loaded them according to the decision
+  it held, so each decision leaned towards the opposite of the last one.
+- Fix: the dynamic latch drives two matched inverters, which set a NAND set-reset latch, and a
+  dummy inverter loads QB like the output buffer loads Q. Now -0.05, +0.05 and -0.05 mV.
