@@ -10,7 +10,7 @@ rin ins in 10k
 
 .control
 save out vref done en xdut.biasok xdut.int_reset
-tran 0.1u 0.99m 0 0.5u
+tran 0.1u 0.92m 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata cal.data v(out) v(vref) v(done) v(en) v(xdut.biasok) v(xdut.int_reset)

@@ -10,7 +10,7 @@ rin ins in 10k
 
 .control
 save out in
-tran 0.1u 0.6m 0 0.5u
+tran 0.1u 0.6m 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata model_gain.data v(out) v(in)

@@ -17,7 +17,7 @@ CLOCK = 2e-6
 DECISIONS = (64, 164, 250, 320, 384)   # cycles from the end of INT_RESET to each bit's decision, MSB first
 
 # tone schedule of benches/response.sp: frequency, start, measured window
-TONES = {"10k": (10e3, 1.3e-3, 1.5e-3), "5k": (5e3, 1.8e-3, 2.0e-3), "40k": (40e3, 2.2e-3, 2.3e-3)}
+TONES = {"10k": (10e3, 1.2e-3, 1.3e-3), "5k": (5e3, 1.6e-3, 1.8e-3), "40k": (40e3, 2.0e-3, 2.1e-3)}
 
 
 def gain_db(columns, frequency, start, stop):

@@ -88,30 +88,30 @@ def write_columns(path, columns):
 
 def test_response_figures_from_known_tones(tmp_path, monkeypatch):
     import post
-    time = np.linspace(0, 2.3e-3, 230001)
+    time = np.linspace(0, 2.1e-3, 210001)
     vref = 1.65
     gains = {10e3: 10 ** (-3.2 / 20), 5e3: 10 ** (-0.1 / 20), 40e3: 10 ** (-45.0 / 20)}
-    segment = np.where(time < 1.5e-3, 10e3, np.where(time < 2.0e-3, 5e3, 40e3))
-    start = np.where(time < 1.5e-3, 0.0, np.where(time < 2.0e-3, 1.5e-3, 2.0e-3))
+    segment = np.where(time < 1.3e-3, 10e3, np.where(time < 1.8e-3, 5e3, 40e3))
+    start = np.where(time < 1.3e-3, 0.0, np.where(time < 1.8e-3, 1.3e-3, 1.8e-3))
     phase = 2 * math.pi * segment * (time - start)
     gain = np.vectorize(gains.get)(segment)
     columns = {"time": time, "v(out)": vref + 0.5 * gain * np.sin(phase - 0.3),
                "v(in)": vref + 0.5 * np.sin(phase), "v(vref)": np.full_like(time, vref),
-               "v(done)": np.where(time > 0.9e-3, 1.2, 0.0)}
+               "v(done)": np.where(time > 0.84e-3, 1.2, 0.0)}
     write_columns(tmp_path / "response.data", columns)
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
     figures = post.response(post.read_wrdata(tmp_path / "response.data"))
     assert figures["gain_10k_err_db"] == pytest.approx(-3.2 - post.IDEAL_10K_DB, abs=0.01)
     assert figures["gain_5k_err_db"] == pytest.approx(-0.1 - post.IDEAL_5K_DB, abs=0.01)
     assert figures["atten_40k_db"] == pytest.approx(45.0, abs=0.05)
-    assert figures["done_us"] == pytest.approx(900, abs=1)
+    assert figures["done_us"] == pytest.approx(840, abs=1)
 
 
 def test_response_late_done_fails(tmp_path, monkeypatch):
     import post
-    time = np.linspace(0, 2.3e-3, 2301)
+    time = np.linspace(0, 2.1e-3, 2101)
     columns = {"time": time, "v(out)": np.zeros_like(time), "v(in)": np.zeros_like(time),
-               "v(vref)": np.zeros_like(time), "v(done)": np.where(time > 1.2e-3, 1.2, 0.0)}
+               "v(vref)": np.zeros_like(time), "v(done)": np.where(time > 1.0e-3, 1.2, 0.0)}
     write_columns(tmp_path / "response.data", columns)
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
     with pytest.raises(MeasureError):
@@ -121,9 +121,9 @@ def test_response_late_done_fails(tmp_path, monkeypatch):
 def test_cal_figures_from_a_known_run(tmp_path, monkeypatch):
     import post
     clock = post.CLOCK
-    time = np.linspace(0, 0.99e-3, 99001)
+    time = np.linspace(0, 0.92e-3, 92001)
     en_time, reset_end = 30e-6, 70e-6
-    done_time = reset_end + 400 * clock
+    done_time = reset_end + 384 * clock
     # OUT sits 3 mV above VREF at mid code until the MSB decision, then 0.5 mV below after DONE
     offset = np.where(time < reset_end + 64 * clock + 1e-6, 3e-3, np.where(time < done_time, 1e-3, -0.5e-3))
     columns = {"time": time, "v(out)": 1.65 + offset, "v(vref)": np.full_like(time, 1.65),

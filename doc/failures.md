@@ -69,3 +69,25 @@ corner named.
   it held, so each decision leaned towards the opposite of the last one.
 - Fix: the dynamic latch drives two matched inverters, which set a NAND set-reset latch, and a
   dummy inverter loads QB like the output buffer loads Q. Now -0.05, +0.05 and -0.05 mV.
+
+## Whole-IP transient stopped with "timestep too small"
+- Symptom: the whole-IP run stopped at times that moved with every simulator option (2.3 us,
+  7.3 us, at CLK edges), with every device value NaN afterwards.
+- Cause: a regenerative transition (the level-shifter latches during the ramp, the bias
+  start-up, a latch at a clock edge) taken inside one large time step sent a Newton iterate to
+  NaN, and the OSDI device models restart from that iterate, so cutting the step never recovers.
+- Fix: the level-shifter latches get a defined power-up state (6 fF MIM presets), and the
+  whole-IP decks limit the time step to 10 ns, so no regeneration is crossed in one step. 200 us
+  runs at 5, 10 and 20 ns all completed.
+
+## Level-shifter latches undefined during the supply ramp
+- Symptom: the simulation stopped near 2.3 us.
+- Cause: with VDDD below the NMOS threshold every ls_up latch sits symmetric and snaps at a
+  random time.
+- Fix: MIM presets from Q to VDDA and from QB to VSSA.
+
+## Clock generator spread each CLK edge over five transients
+- Symptom: about 300 time points for each CLK edge.
+- Cause: the cross-coupled NOR chain put separate slow stages between the phase edges.
+- Fix: each phase is a gate of CLKA and three delayed copies, so the first phase edge lands with
+  CLKA. About 29% less CPU time, and the clock current at ff fell from 3.18 to 2.79 uA.
