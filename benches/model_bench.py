@@ -31,9 +31,35 @@ def environment(name):
     return value
 
 
+def expand(folder, text):
+    """Inline the project's own .include files and link each $ROOT file into the run folder.
+
+    ngspice lowercases the d_cosim path, so the files are reached through links of their own."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and (ROOT / words[1]).is_file():
+            lines.append(expand(folder, (ROOT / words[1]).read_text()))
+            continue
+        while "$ROOT/" in line:
+            start = line.index("$ROOT/")
+            end = start + 6
+            while end < len(line) and line[end] not in "\"' ]":
+                end += 1
+            target = ROOT / line[start + 6:end]
+            if not target.is_file():
+                raise BenchError(f"{target} is missing")
+            link = folder / f"root_{target.name.lower()}"
+            if not link.exists():
+                link.symlink_to(target)
+            line = line[:start] + "./" + link.name + line[end:]
+        lines.append(line)
+    return "\n".join(lines)
+
+
 def run_deck(folder, name, body):
     """Run a deck body behind the corner's header and netlist; return its log."""
-    title, _, rest = body.partition("\n")
+    title, _, rest = expand(folder, body).partition("\n")
     deck = folder / f"{name}.sp"
     deck.write_text(f"{title}\n.include {environment('SIGNOFF_HEADER')}\n"
                     f".include {environment('SIGNOFF_NETLIST')}\n{rest}")

@@ -67,13 +67,16 @@ XO6 QBD QB VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u ng=1 ; dummy, loads QB like XO2 
 C1 TAIL VSSA 5f ; estimated wire load
 C2 DM VSSA 3f ; estimated wire load
 C3 DP VSSA 3f ; estimated wire load
-C4 OA VSSA 2f ; estimated wire load
-C5 OB VSSA 2f ; estimated wire load
-C6 CK VSSA 2f ; estimated wire load
-C7 CKB VSSA 2f ; estimated wire load
-C8 Q VSSA 2f ; estimated wire load
-C9 QB VSSA 2f ; estimated wire load
+C4 OA VSSA 20f ; wire load, also keeps each regeneration over several time steps
+C5 OB VSSA 20f ; wire load, also keeps each regeneration over several time steps
+C6 CK VSSA 20f ; wire load, also keeps each regeneration over several time steps
+C7 CKB VSSA 20f ; wire load, also keeps each regeneration over several time steps
+C8 Q VSSA 20f ; wire load, also keeps each regeneration over several time steps
+C9 QB VSSA 20f ; wire load, also keeps each regeneration over several time steps
 C10 SW VSSA 2f ; estimated wire load
 C13 SA VSSA 2f ; estimated wire load
 C14 SB VSSA 2f ; estimated wire load
+C15 X1 VSSA 20f ; wire load, also keeps each regeneration over several time steps
+C16 X2 VSSA 20f ; wire load, also keeps each regeneration over several time steps
+C17 LS VSSA 20f ; wire load, also keeps each regeneration over several time steps
 .ends

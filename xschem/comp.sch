@@ -271,30 +271,30 @@ C {capa.sym} 420 1600 0 0 {name=C3 value=3f m=1}
 C {lab_pin.sym} 420 1570 0 0 {name=l49_p lab=DP}
 C {lab_pin.sym} 420 1630 0 1 {name=l49_m lab=VSSA}
 T {estimated wire load} 480 1640 0 0 0.15 0.15 {}
-C {capa.sym} 840 1600 0 0 {name=C4 value=2f m=1}
+C {capa.sym} 840 1600 0 0 {name=C4 value=20f m=1}
 C {lab_pin.sym} 840 1570 0 0 {name=l50_p lab=OA}
 C {lab_pin.sym} 840 1630 0 1 {name=l50_m lab=VSSA}
-T {estimated wire load} 900 1640 0 0 0.15 0.15 {}
-C {capa.sym} 1260 1600 0 0 {name=C5 value=2f m=1}
+T {wire load, also keeps each regeneration over several time steps} 900 1640 0 0 0.15 0.15 {}
+C {capa.sym} 1260 1600 0 0 {name=C5 value=20f m=1}
 C {lab_pin.sym} 1260 1570 0 0 {name=l51_p lab=OB}
 C {lab_pin.sym} 1260 1630 0 1 {name=l51_m lab=VSSA}
-T {estimated wire load} 1320 1640 0 0 0.15 0.15 {}
-C {capa.sym} 1680 1600 0 0 {name=C6 value=2f m=1}
+T {wire load, also keeps each regeneration over several time steps} 1320 1640 0 0 0.15 0.15 {}
+C {capa.sym} 1680 1600 0 0 {name=C6 value=20f m=1}
 C {lab_pin.sym} 1680 1570 0 0 {name=l52_p lab=CK}
 C {lab_pin.sym} 1680 1630 0 1 {name=l52_m lab=VSSA}
-T {estimated wire load} 1740 1640 0 0 0.15 0.15 {}
-C {capa.sym} 2100 1600 0 0 {name=C7 value=2f m=1}
+T {wire load, also keeps each regeneration over several time steps} 1740 1640 0 0 0.15 0.15 {}
+C {capa.sym} 2100 1600 0 0 {name=C7 value=20f m=1}
 C {lab_pin.sym} 2100 1570 0 0 {name=l53_p lab=CKB}
 C {lab_pin.sym} 2100 1630 0 1 {name=l53_m lab=VSSA}
-T {estimated wire load} 2160 1640 0 0 0.15 0.15 {}
-C {capa.sym} 0 1800 0 0 {name=C8 value=2f m=1}
+T {wire load, also keeps each regeneration over several time steps} 2160 1640 0 0 0.15 0.15 {}
+C {capa.sym} 0 1800 0 0 {name=C8 value=20f m=1}
 C {lab_pin.sym} 0 1770 0 0 {name=l54_p lab=Q}
 C {lab_pin.sym} 0 1830 0 1 {name=l54_m lab=VSSA}
-T {estimated wire load} 60 1840 0 0 0.15 0.15 {}
-C {capa.sym} 420 1800 0 0 {name=C9 value=2f m=1}
+T {wire load, also keeps each regeneration over several time steps} 60 1840 0 0 0.15 0.15 {}
+C {capa.sym} 420 1800 0 0 {name=C9 value=20f m=1}
 C {lab_pin.sym} 420 1770 0 0 {name=l55_p lab=QB}
 C {lab_pin.sym} 420 1830 0 1 {name=l55_m lab=VSSA}
-T {estimated wire load} 480 1840 0 0 0.15 0.15 {}
+T {wire load, also keeps each regeneration over several time steps} 480 1840 0 0 0.15 0.15 {}
 C {capa.sym} 840 1800 0 0 {name=C10 value=2f m=1}
 C {lab_pin.sym} 840 1770 0 0 {name=l56_p lab=SW}
 C {lab_pin.sym} 840 1830 0 1 {name=l56_m lab=VSSA}
@@ -307,3 +307,15 @@ C {capa.sym} 1680 1800 0 0 {name=C14 value=2f m=1}
 C {lab_pin.sym} 1680 1770 0 0 {name=l58_p lab=SB}
 C {lab_pin.sym} 1680 1830 0 1 {name=l58_m lab=VSSA}
 T {estimated wire load} 1740 1840 0 0 0.15 0.15 {}
+C {capa.sym} 2100 1800 0 0 {name=C15 value=20f m=1}
+C {lab_pin.sym} 2100 1770 0 0 {name=l59_p lab=X1}
+C {lab_pin.sym} 2100 1830 0 1 {name=l59_m lab=VSSA}
+T {wire load, also keeps each regeneration over several time steps} 2160 1840 0 0 0.15 0.15 {}
+C {capa.sym} 0 2000 0 0 {name=C16 value=20f m=1}
+C {lab_pin.sym} 0 1970 0 0 {name=l60_p lab=X2}
+C {lab_pin.sym} 0 2030 0 1 {name=l60_m lab=VSSA}
+T {wire load, also keeps each regeneration over several time steps} 60 2040 0 0 0.15 0.15 {}
+C {capa.sym} 420 2000 0 0 {name=C17 value=20f m=1}
+C {lab_pin.sym} 420 1970 0 0 {name=l61_p lab=LS}
+C {lab_pin.sym} 420 2030 0 1 {name=l61_m lab=VSSA}
+T {wire load, also keeps each regeneration over several time steps} 480 2040 0 0 0.15 0.15 {}
