@@ -91,3 +91,20 @@ corner named.
 - Cause: the cross-coupled NOR chain put separate slow stages between the phase edges.
 - Fix: each phase is a gate of CLKA and three delayed copies, so the first phase edge lands with
   CLKA. About 29% less CPU time, and the clock current at ff fell from 3.18 to 2.79 uA.
+
+## Comparator strobe sent the whole-IP transient to NaN
+- Symptom: with 10 ns steps the whole-IP run still stopped at the first comparator strobe after
+  CAL rose (37.02 us), in every mismatch sample.
+- Cause: the StrongARM nodes carried 2 fF each, so the latch regenerated in about 100 ps, well
+  inside one time step.
+- Fix: 20 fF of wire load on the latch's internal nodes and its set-reset latch. The decision
+  now takes 3.3 to 4.4 ns (limit 200 ns), the trip point stays within +-0.15 mV and kickback
+  within 0.4 mV; the run passes the strobe.
+
+## Whole-IP transients too slow for CI
+- Symptom: about 25 CPU minutes per simulated ms at reltol 1e-3 with a 10 ns step limit (first
+  whole netlist, 359 MOS), against the plan's 6.5 minutes.
+- Cause: each clock edge brings four bursts of 25 to 55 time points, and each Newton iteration
+  evaluates all 359 PSP devices (about 2 ms).
+- Fix: not yet. The 24 calibration transients of the mismatch rows do not fit the CI run, so the
+  cal bench stops at its time limit and its rows are listed.
