@@ -10,6 +10,10 @@
 
 .param tramp=10u
 
+* Trapezoidal integration for the whole IP: with gear its transient stopped at 35 to 101 us.
+* The decks also cap the time step at 10 ns, so no latch regenerates within one step.
+.option method=trap
+
 * SUPPLIES AND REFERENCE
 vdda vdda 0 pwl(0 0 {tramp} {vdd})
 vddd vddd 0 pwl(0 0 {tramp} {vddd})
