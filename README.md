@@ -44,7 +44,36 @@ change after which EN must be toggled is not yet stated (listed in `signoff/pend
 
 ## Results
 
-RESULTS_TABLE
+All figures are from schematic runs (no block is drawn yet) in the CI run of `signoff run`,
+except where the view says model. The whole-IP transient does not yet complete with calibration
+running, so the rows on it are not measured; `signoff/pending` gives each reason.
+
+| Row | Limit | Figure (worst corner) | View | Status |
+|---|---|---|---|---|
+| main_tt, main_all, gain_5k, atten_40k, idd | see the limits file | not measured | schematic, whole IP | open |
+| offset_after, cal_done | 4 mV, 1000 us | not measured | schematic, whole IP | open |
+| noise | at most 120 uVrms | 62.96 uVrms at ff (46.7 at tt) | model from `.noise`/`.ac` of the OTAs at each corner | met |
+| noise_stretch | at most 80 uVrms | 62.96 uVrms at ff | model | met |
+| model_gain | +-0.2 dB | -0.089 dB at ss | model against the whole IP with EN low | met |
+| pm_int1 to pm_int4 | at least 55 deg | 79.9, 89.5, 86.9, 90.7 deg | schematic, both phases | met |
+| bias_startup | at most 100 us | 0 us (10 us and 1 ms ramps) | schematic | met |
+| logic_bench, logic_reset | 0 | 0, 0 | logic (Icarus) | met |
+| flow_route, flow_setup, flow_hold | | no flow yet | | open |
+| ota_gain, ota4_gain | at least 70 dB | 85.9, 85.6 dB at ff | schematic | met |
+| ota_thermal_noise, ota_flicker_noise | 40, 1000 nV/rtHz | 36.2, 985.5 at ff | schematic | met |
+| switch_ron | at most 20 kOhm | 9.7 kOhm at ss | schematic | met |
+| clock_nonoverlap, clock_early_late | 10, 5 ns | 18.6, 16.1 ns at ss | schematic | met |
+| shifter rows, with the two supply crossings | at most 100 ns | 5.1 ns at ss | schematic | met |
+| comp_trip, comp_kickback, comp_resolve | +-0.5 mV, 0.5 mV, 200 ns | 0.05 / -0.15 / 0.05 mV, 0.40 mV, 4.4 ns | schematic | met |
+
+The model's estimate at ff splits into the capacitors' share and the OTAs' share as printed by
+the model bench (`noise_caps_uvrms`, `noise_otas_uvrms`). It is an estimate: ngspice has no
+periodic noise analysis, and the devices are silent in transient.
+
+CPU time on one thread at tt (R10): `pm` 2 minutes, `ota`, `trim`, `clock`, `shifter`, `comp` and
+`startup` under a minute each, `logic` 6 s, `model` about 15 minutes (0.6 ms of the whole IP). The
+first whole netlist (359 MOS) costs about 20 to 25 CPU minutes per simulated ms with a 10 ns step
+limit, against the plan's 6.5 (`doc/attempts/whole_ip_transient.md`).
 
 ## Sign-off
 
@@ -62,7 +91,7 @@ On a fresh machine of the project's kind (ngspice 45, xschem, Icarus, the IHP ki
 
 | Command | What it does |
 |---|---|
-| `make main` | builds every netlist and the co-simulation model, runs the whole filter at tt (supply ramp, enable, calibration, then 10, 5 and 40 kHz tones) and writes `build/main_tt.png` |
+| `make main` | builds every netlist and the co-simulation model, runs the whole filter at tt (supply ramp, enable, calibration, then 10, 5 and 40 kHz tones) and writes `build/main_tt.png`; at present the transient stops before the tones (see `signoff/pending`), so no plot is written yet |
 | `make test` | the Python tests of the model and the measurements, then `signoff run` whole |
 
 `make budget` reruns the noise pre-analysis. `bash tb/logic.sh` runs the logic bench alone, and
