@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 from budget import choose  # noqa: E402
-from measure import MeasureError, column, read_wrdata, tone  # noqa: E402
+from measure import MeasureError, read_wrdata  # noqa: E402
+from post import gain_db  # noqa: E402
 from noise import Equivalent  # noqa: E402
 from ota_figures import FigureError, ota_model, read_figures  # noqa: E402
 
@@ -93,11 +94,7 @@ def unit_capacitance(folder, side):
 
 def transistor_gain_db(folder):
     run_deck(folder, "model_gain", (ROOT / "benches/model_gain.sp").read_text())
-    columns = read_wrdata(folder / "model_gain.data")
-    time = column(columns, "time")
-    out = tone(time, column(columns, "v(out)"), *GAIN_WINDOW)
-    source = tone(time, column(columns, "v(in)"), *GAIN_WINDOW)
-    return 20 * math.log10(abs(out) / abs(source))
+    return gain_db(read_wrdata(folder / "model_gain.data"), *GAIN_WINDOW)
 
 
 def main():

@@ -308,6 +308,14 @@ module sar_cal_tb;
     realtime en_time;
     real step_mv_list [2] = '{1.17, 1.785};    // -22% at -40 C, +19% at 85 C
 
+    // Watch a calibration that starts now and check its code and residual
+    task automatic watch_from_now(input string what);
+        en_time = $realtime;
+        watch_calibration(en_time, code);
+        residual = settled_mv(trim_analog, cal_analog);
+        check_result(code, residual, what);
+    endtask
+
     initial begin
         if ($test$plusargs("vcd")) begin
             $dumpfile("sar_cal_tb.vcd");
@@ -330,10 +338,7 @@ module sar_cal_tb;
         check_reset_values("BIASOK low, clock running");
         #100us;
         bias_ok = 1'b1;
-        en_time = $realtime;
-        watch_calibration(en_time, code);
-        residual = settled_mv(trim_analog, cal_analog);
-        check_result(code, residual, "power-up");
+        watch_from_now("power-up");
 
         // Measurement sanity: ideal DAC, known offsets give known codes and residuals
         case_name = "sanity";
@@ -411,10 +416,7 @@ module sar_cal_tb;
         offset_mv = -11.9;
         power_up_state(10.0, 0.0);
         en = 1'b1;
-        en_time = $realtime;
-        watch_calibration(en_time, code);
-        residual = settled_mv(trim_analog, cal_analog);
-        check_result(code, residual, "after EN fell mid-search");
+        watch_from_now("after EN fell mid-search");
 
         // A short EN low pulse between clock edges restarts the calibration too
         case_name = "EN pulse";
@@ -424,10 +426,7 @@ module sar_cal_tb;
         #100;
         check_reset_values("EN pulse");
         en = 1'b1;
-        en_time = $realtime;
-        watch_calibration(en_time, code);
-        residual = settled_mv(trim_analog, cal_analog);
-        check_result(code, residual, "after an EN pulse");
+        watch_from_now("after an EN pulse");
 
         // Offset sweep with DAC mismatch and a power-up state of either sign
         case_name = "sweep";
