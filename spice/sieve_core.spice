@@ -39,7 +39,9 @@ xint4 X3 OUT VREF PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB RSTA RSTAB
 + VBP VBPC VBNC VBN VDDA VSSA int4
 
 * COMPARATOR
-xcomp OUT VREF PH1 CALA CMPA VBP VBN VDDA VSSA comp
+* It evaluates while PH1 is low. OUT has held through PH1, and the preamplifier's outputs follow it
+* with a time constant of about 200 ns, so the decision sees OUT settled before the phase edge.
+xcomp OUT VREF PH1B CALA CMPA VBP VBN VDDA VSSA comp
 * WIRE LOADS
 * Estimated from the floorplan: VREF and the phases run along all four integrators.
 cw_vref VREF VSSA 200f
