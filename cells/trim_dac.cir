@@ -1,21 +1,14 @@
 * Typed out by tools/dacgen.py; edit the generator.
 .subckt trim_dac IREF CODE4 CODE3 CODE2 CODE1 CODE0 CAL FOLDA FOLDB VDDA VSSA
 * REFERENCE DIVIDER
-* Each stage divides by a count of equal devices, so the unit current keeps 1/36 of IREF
+* Each stage divides by a count of equal fingers, so the unit current keeps 1/36 of IREF
 * at every corner.
 XMR IREF IREF VSSA VSSA sg13_hv_nmos w=1u l=4u ng=1 ; VBN unit, takes the 0.5 uA reference
 XMH0 H0 IREF VSSA VSSA sg13_hv_nmos w=1u l=4u ng=1 ; lower half of a two-unit stack, 0.25 uA
 XMH1 PG IREF H0 VSSA sg13_hv_nmos w=1u l=4u ng=1 ; upper half of the stack
-XMP0 PG PG VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1 ; one of three diode units, 83 nA each
-XMP1 PG PG VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1 ; matched diode unit
-XMP2 PG PG VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1 ; matched diode unit
-XMPO NG PG VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1 ; one unit, a third of the stack current
-XMN0 NG NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; one of six diode units, 14 nA each
-XMN1 NG NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched diode unit
-XMN2 NG NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched diode unit
-XMN3 NG NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched diode unit
-XMN4 NG NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched diode unit
-XMN5 NG NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched diode unit
+XMP PG PG VDDA VDDA sg13_hv_pmos w=3u l=4u ng=3 ; three diode fingers, 83 nA each
+XMPO NG PG VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1 ; one finger, a third of the stack current
+XMN NG NG VSSA VSSA sg13_hv_nmos w=12u l=8u ng=6 ; six diode units, 14 nA each
 * CODE COMPLEMENTS
 XIN4 CODE4B CODE4 VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 ; minimum inverter, static load
 XIP4 CODE4B CODE4 VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 ; twice the NMOS
@@ -27,38 +20,12 @@ XIN1 CODE1B CODE1 VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 ; minimum inverter,
 XIP1 CODE1B CODE1 VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 ; twice the NMOS
 XIN0 CODE0B CODE0 VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 ; minimum inverter, static load
 XIP0 CODE0B CODE0 VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 ; twice the NMOS
-* BINARY UNITS
-XU4_0 D4 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; copy of a diode unit, 16 um2 keeps the MSB step within 0.3 LSB sigma
-XU4_1 D4 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
-XU4_2 D4 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
-XU4_3 D4 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
-XU4_4 D4 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
-XU4_5 D4 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
-XU4_6 D4 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
-XU4_7 D4 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
-XU4_8 D4 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
-XU4_9 D4 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
-XU4_10 D4 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
-XU4_11 D4 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
-XU4_12 D4 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
-XU4_13 D4 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
-XU4_14 D4 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
-XU4_15 D4 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
-XU3_0 D3 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
-XU3_1 D3 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
-XU3_2 D3 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
-XU3_3 D3 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
-XU3_4 D3 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
-XU3_5 D3 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
-XU3_6 D3 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
-XU3_7 D3 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
-XU2_0 D2 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
-XU2_1 D2 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
-XU2_2 D2 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
-XU2_3 D2 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
-XU1_0 D1 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
-XU1_1 D1 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
-XU0_0 D0 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; matched unit
+* BINARY WEIGHTS
+XU4 D4 NG VSSA VSSA sg13_hv_nmos w=32u l=8u ng=16 ; 16 units, 256 um2 keeps the MSB step within 0.3 LSB sigma
+XU3 D3 NG VSSA VSSA sg13_hv_nmos w=16u l=8u ng=8 ; 8 units
+XU2 D2 NG VSSA VSSA sg13_hv_nmos w=8u l=8u ng=4 ; 4 units
+XU1 D1 NG VSSA VSSA sg13_hv_nmos w=4u l=8u ng=2 ; 2 units
+XU0 D0 NG VSSA VSSA sg13_hv_nmos w=2u l=8u ng=1 ; 1 unit
 * STEERING SWITCHES
 XSA4 D4 CODE4 FOLDA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 ; bit high pulls from FOLDA
 XSB4 D4 CODE4B FOLDB VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 ; bit low pulls from FOLDB
@@ -84,7 +51,7 @@ C6 D1 VSSA 2f ; estimated wire load
 C7 D2 VSSA 2f ; estimated wire load
 C8 D3 VSSA 2f ; estimated wire load
 C9 D4 VSSA 2f ; estimated wire load
-C10 DH VSSA 1f ; estimated wire load
+C10 DH VSSA 2f ; estimated wire load
 C11 CODE0B VSSA 3f ; estimated wire load
 C12 CODE1B VSSA 3f ; estimated wire load
 C13 CODE2B VSSA 3f ; estimated wire load
