@@ -18,7 +18,7 @@ RTL := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 .DELETE_ON_ERROR:
 .SECONDARY: $(SCHEMATICS) $(SCHEMATICS:.sch=.sym)
 
-all: netlists integrators $(PROBES) rtl
+all: netlists integrators $(PROBES) rtl benches/time_steps.inc
 
 # PYTHON PACKAGES
 setup: build/setup.stamp
@@ -33,6 +33,9 @@ cells: $(SCHEMATICS)
 
 cells/trim_dac.cir: tools/dacgen.py
 	$(PYTHON) tools/dacgen.py >$@
+
+benches/time_steps.inc: tools/stepgen.py
+	$(PYTHON) tools/stepgen.py >$@
 
 xschem/%.sch xschem/%.sym: cells/%.cir tools/schgen.py
 	$(PYTHON) tools/schgen.py $< xschem

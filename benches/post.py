@@ -16,8 +16,11 @@ HALF_STEP_MV = 0.75
 CLOCK = 2e-6
 DECISIONS = (64, 164, 250, 320, 384)   # cycles from the end of INT_RESET to each bit's decision, MSB first
 
-# tone schedule of benches/response.sp: frequency, start, measured window
-TONES = {"10k": (10e3, 1.2e-3, 1.3e-3), "5k": (5e3, 1.6e-3, 1.8e-3), "40k": (40e3, 2.0e-3, 2.1e-3)}
+# tone schedules: frequency, start and stop of the measured window
+RESPONSE_TONE = (10e3, 1.2e-3, 1.3e-3)                                   # benches/response.sp
+FILTER_TONES = {"10k": (10e3, 0.35e-3, 0.55e-3), "5k": (5e3, 0.75e-3, 0.95e-3),
+                "40k": (40e3, 1.25e-3, 1.35e-3)}                        # benches/filter.sp
+SETTLING = 250e-6      # from DONE to the window, about six envelopes of the slowest pole pair
 
 
 def gain_db(columns, frequency, start, stop):
@@ -31,13 +34,16 @@ def response(columns):
     time, done = column(columns, "time"), column(columns, "v(done)")
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
     t_done = first_crossing(time, done, vddd / 2)
-    if t_done > TONES["10k"][1] - 250e-6:
+    if t_done > RESPONSE_TONE[1] - SETTLING:
         raise MeasureError(f"done at {t_done * 1e6:.0f} us leaves the 10 kHz tone too little settling")
-    gains = {name: gain_db(columns, *schedule) for name, schedule in TONES.items()}
+    return {"gain_10k_err_db": gain_db(columns, *RESPONSE_TONE) - IDEAL_10K_DB, "done_us": t_done * 1e6}
+
+
+def filtering(columns):
+    gains = {name: gain_db(columns, *schedule) for name, schedule in FILTER_TONES.items()}
     return {"gain_10k_err_db": gains["10k"] - IDEAL_10K_DB,
             "gain_5k_err_db": gains["5k"] - IDEAL_5K_DB,
-            "atten_40k_db": -gains["40k"],
-            "done_us": t_done * 1e6}
+            "atten_40k_db": -gains["40k"]}
 
 
 def cal(columns):
@@ -71,8 +77,9 @@ def main():
     kind = sys.argv[1] if len(sys.argv) > 1 else ""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        if kind in ("response", "cal"):
-            figures = {"response": response, "cal": cal}[kind](read_wrdata(folder / f"{kind}.data"))
+        if kind in ("response", "filter", "cal"):
+            measure = {"response": response, "filter": filtering, "cal": cal}[kind]
+            figures = measure(read_wrdata(folder / f"{kind}.data"))
         elif kind == "pm":
             sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
             from ota_figures import read_figures

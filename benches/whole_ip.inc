@@ -1,5 +1,5 @@
-* Whole-IP harness shared by the response and cal decks: supplies, reference, clock, enable,
-* the device under test and the converter that loads OUT.
+* Whole-IP harness shared by the response, filter, cal and model_gain decks: supplies, reference,
+* clock, the device under test and the converter that loads OUT.
 .include spice/int1.spice
 .include spice/int2.spice
 .include spice/int3.spice
@@ -8,11 +8,14 @@
 .include spice/sar_cal.spice
 .include spice/sieve.spice
 
-.param tramp=10u
+* A 100 us supply ramp, as real supplies take: with 10 us the bias and the OTAs woke within a
+* few time steps and the transient stopped in the ramp.
+.param tramp=100u
 
 * Trapezoidal integration for the whole IP: with gear its transient stopped at 35 to 101 us.
-* The decks also cap the time step at 10 ns, so no latch regenerates within one step.
+* The decks also cap the time step at 10 ns, and the step guide keeps it short after each CLK edge.
 .option method=trap
+.include benches/time_steps.inc
 
 * SUPPLIES AND REFERENCE
 vdda vdda 0 pwl(0 0 {tramp} {vdd})

@@ -86,32 +86,75 @@ def write_columns(path, columns):
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in r) for r in rows) + "\n")
 
 
-def test_response_figures_from_known_tones(tmp_path, monkeypatch):
+def tone_schedule(time, tones, vref=1.65, lag=5e-6):
+    """IN and OUT for tones in turn, each from zero phase; tones are (frequency, start, gain).
+
+    OUT changes tone a little after IN, as the filter's output cannot jump.
+    """
+    def segments(delay):
+        frequency, start, gain = (np.zeros_like(time) for _ in range(3))
+        for f, t0, g in tones:
+            frequency = np.where(time >= t0 + delay, f, frequency)
+            start = np.where(time >= t0 + delay, t0, start)
+            gain = np.where(time >= t0 + delay, g, gain)
+        return 2 * math.pi * frequency * (time - start), gain
+    phase_in, _ = segments(0.0)
+    phase_out, gain = segments(lag)
+    return {"v(out)": vref + 0.5 * gain * np.sin(phase_out - 0.3), "v(in)": vref + 0.5 * np.sin(phase_in)}
+
+
+def filter_figures(folder, gains_db):
+    """Figures of a filter run whose tones, in their order, pass with these gains."""
     import post
-    time = np.linspace(0, 2.1e-3, 210001)
-    vref = 1.65
-    gains = {10e3: 10 ** (-3.2 / 20), 5e3: 10 ** (-0.1 / 20), 40e3: 10 ** (-45.0 / 20)}
-    segment = np.where(time < 1.3e-3, 10e3, np.where(time < 1.8e-3, 5e3, 40e3))
-    start = np.where(time < 1.3e-3, 0.0, np.where(time < 1.8e-3, 1.3e-3, 1.8e-3))
-    phase = 2 * math.pi * segment * (time - start)
-    gain = np.vectorize(gains.get)(segment)
-    columns = {"time": time, "v(out)": vref + 0.5 * gain * np.sin(phase - 0.3),
-               "v(in)": vref + 0.5 * np.sin(phase), "v(vref)": np.full_like(time, vref),
-               "v(done)": np.where(time > 0.84e-3, 1.2, 0.0)}
-    write_columns(tmp_path / "response.data", columns)
-    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
-    figures = post.response(post.read_wrdata(tmp_path / "response.data"))
+    time = np.linspace(0, 1.35e-3, 135001)
+    starts = (100e-6, 0.55e-3, 0.95e-3)
+    tones = [(f, t0, 10 ** (g / 20)) for f, t0, g in zip((10e3, 5e3, 40e3), starts, gains_db)]
+    write_columns(folder / "filter.data", {"time": time, **tone_schedule(time, tones)})
+    return post.filtering(post.read_wrdata(folder / "filter.data"))
+
+
+def test_filter_figures_from_known_tones(tmp_path):
+    import post
+    figures = filter_figures(tmp_path, (-3.2, -0.1, -45.0))
     assert figures["gain_10k_err_db"] == pytest.approx(-3.2 - post.IDEAL_10K_DB, abs=0.01)
     assert figures["gain_5k_err_db"] == pytest.approx(-0.1 - post.IDEAL_5K_DB, abs=0.01)
     assert figures["atten_40k_db"] == pytest.approx(45.0, abs=0.05)
-    assert figures["done_us"] == pytest.approx(840, abs=1)
+
+
+def test_filter_tones_are_not_swapped(tmp_path):
+    import post
+    figures = filter_figures(tmp_path, (-45.0, -3.2, -0.1))
+    assert figures["gain_10k_err_db"] == pytest.approx(-45.0 - post.IDEAL_10K_DB, abs=0.05)
+    assert figures["gain_5k_err_db"] == pytest.approx(-3.2 - post.IDEAL_5K_DB, abs=0.01)
+    assert figures["atten_40k_db"] == pytest.approx(0.1, abs=0.01)
+
+
+def test_filter_short_run_fails(tmp_path):
+    import post
+    time = np.linspace(0, 1.2e-3, 12001)
+    columns = {"time": time, **tone_schedule(time, [(10e3, 100e-6, 0.7)])}
+    write_columns(tmp_path / "filter.data", columns)
+    with pytest.raises(MeasureError):
+        post.filtering(post.read_wrdata(tmp_path / "filter.data"))
+
+
+def test_response_figures_from_a_known_tone(tmp_path, monkeypatch):
+    import post
+    time = np.linspace(0, 1.4e-3, 140001)
+    columns = {"time": time, **tone_schedule(time, [(10e3, 0.0, 10 ** (-2.8 / 20))]),
+               "v(done)": np.where(time > 0.87e-3, 1.2, 0.0)}
+    write_columns(tmp_path / "response.data", columns)
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    figures = post.response(post.read_wrdata(tmp_path / "response.data"))
+    assert figures["gain_10k_err_db"] == pytest.approx(-2.8 - post.IDEAL_10K_DB, abs=0.01)
+    assert figures["done_us"] == pytest.approx(870, abs=1)
 
 
 def test_response_late_done_fails(tmp_path, monkeypatch):
     import post
-    time = np.linspace(0, 2.1e-3, 2101)
+    time = np.linspace(0, 1.4e-3, 1401)
     columns = {"time": time, "v(out)": np.zeros_like(time), "v(in)": np.zeros_like(time),
-               "v(vref)": np.zeros_like(time), "v(done)": np.where(time > 1.0e-3, 1.2, 0.0)}
+               "v(done)": np.where(time > 1.0e-3, 1.2, 0.0)}
     write_columns(tmp_path / "response.data", columns)
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
     with pytest.raises(MeasureError):
