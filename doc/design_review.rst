@@ -120,3 +120,50 @@ Second review
      - Not fixed: the step tracks the input pair's weak-inversion gm. The port table must state
        the temperature change after which EN is toggled.
      - Open (listed).
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - F1
+     - A 20-instance DC mismatch run of ``comp`` gave 3.21 mV offset sigma at tt: the
+       preamplifier's 0.3u x 8u diode loads and its gain of 2.1 divide almost nothing.
+     - breaks offset_after on about one part in four
+     - Not fixed yet: offset cancellation, or a gain of at least 10 with large-area loads.
+     - Open (listed): a 30-sample offset row at every corner, at most 0.8 mV.
+   * - F2
+     - A lone series source at the OTA's gate reads phase margins above 90 degrees.
+     - can pass an unstable loop
+     - Not fixed yet: double injection at the same break, trim codes 0, 16 and 31.
+     - Open (listed).
+   * - F3
+     - ``ota`` and ``trim`` run on ideal bias sources.
+     - misstates OTA1's current by up to 40%
+     - Not fixed yet: every block bench on ``bias_cgm``.
+     - Open (listed).
+   * - F4
+     - The crossings were never run (clock non-overlap 12.6 ns at ff, -40 C, 3.6 V).
+     - can hide a block that fails inside the ranges
+     - Not fixed yet: a crossings target and rows at both temperature ends.
+     - Open (listed).
+   * - F5
+     - The whole-IP transient stops with "timestep too small" at comparator strobes, clock edges
+       and in the supply ramp, because ngspice 45 restarts the kit's PSP103 from a diverged
+       iterate. At ff, 22 of 176 strobes with more than 1 mV at the input resolved the wrong way.
+     - blocks every whole-IP row
+     - Comparator: tail clamped in reset, 3 uA tail source, 20 to 40 fF on its regenerative
+       nodes, a ratioed set-reset latch with no floating stack node and a power-up state, and
+       evaluation while PH1 is low, where OUT has settled. Clock phases with 10 to 30 ns edges.
+       Whole-IP decks: a 100 us supply ramp and a time-step guide of 10 ns breakpoints after each
+       CLK edge. The wrong decisions were numerical: with 10 ns steps the ``comp`` trip point
+       moves by about 1.5 mV, with the guide it does not.
+     - ``response`` at tt, ``filter`` at every corner in ``signoff run``; the ``comp`` rows.
+       The count of wrong decisions in ``cal`` is not built yet (listed).

@@ -44,36 +44,59 @@ change after which EN must be toggled is not yet stated (listed in `signoff/pend
 
 ## Results
 
-All figures are from schematic runs (no block is drawn yet) in the CI run of `signoff run`,
-except where the view says model. The whole-IP transient does not yet complete with calibration
-running, so the rows on it are not measured; `signoff/pending` gives each reason.
+All figures are from the `signoff run` of `.ci/run` on a clean clone of this commit (SIGNOFF OPEN,
+30 of 36 rows met, 40 minutes for the rows on 8 cores). They are schematic runs, no block being
+drawn yet, except where the view says model or logic. `signoff/pending` gives the reason for
+every row that is open.
+
+![OUT during the supply ramp, the calibration and a 10 kHz tone at tt](doc/response_tt.png)
 
 | Row | Limit | Figure (worst corner) | View | Status |
 |---|---|---|---|---|
-| main_tt, main_all, gain_5k, atten_40k, idd | see the limits file | not measured | schematic, whole IP | open |
-| offset_after, cal_done | 4 mV, 1000 us | not measured | schematic, whole IP | open |
-| noise | at most 120 uVrms | 62.96 uVrms at ff (46.7 at tt) | model from `.noise`/`.ac` of the OTAs at each corner | met |
+| main_tt | +-0.5 dB | -0.187 dB at tt, after calibration (DONE at 925 us) | schematic, whole IP | met |
+| main_all | +-0.5 dB | -2.455 dB at ss (-0.188 at tt, +0.177 at ff) | schematic, whole IP, calibration idle | missed at ss, OTA slewing (`doc/failures.md`) |
+| gain_5k | +-0.5 dB | +0.140 dB at ss | schematic, whole IP, calibration idle | met |
+| atten_40k | at least 40 dB | 45.67 dB at ss | schematic, whole IP, calibration idle | met |
+| idd | at most 40 uA | 30.72 uA at tt, calibrated and filtering | schematic, whole IP | met |
+| offset_after, cal_done | 4 mV, 1000 us | not measured in CI (24 runs of 17 to 30 CPU minutes each) | schematic, whole IP | open |
+| noise | at most 120 uVrms | 62.96 uVrms at ff (46.72 at tt) | model from `.noise`/`.ac` of the OTAs at each corner | met |
 | noise_stretch | at most 80 uVrms | 62.96 uVrms at ff | model | met |
-| model_gain | +-0.2 dB | -0.089 dB at ss | model against the whole IP with EN low | met |
-| pm_int1 to pm_int4 | at least 55 deg | 79.9, 89.5, 86.9, 90.7 deg | schematic, both phases | met |
+| model_gain | +-0.2 dB | -0.130 dB at ss | model against the whole IP with EN low | met |
+| pm_int1 to pm_int4 | at least 55 deg | 80.7, 89.5, 86.9, 90.7 deg (a method that reads high, listed) | schematic, both phases | met |
 | bias_startup | at most 100 us | 0 us (10 us and 1 ms ramps) | schematic | met |
 | logic_bench, logic_reset | 0 | 0, 0 | logic (Icarus) | met |
 | flow_route, flow_setup, flow_hold | | no flow yet | | open |
 | ota_gain, ota4_gain | at least 70 dB | 85.9, 85.6 dB at ff | schematic | met |
 | ota_thermal_noise, ota_flicker_noise | 40, 1000 nV/rtHz | 36.2, 985.5 at ff | schematic | met |
-| switch_ron | at most 20 kOhm | 9.7 kOhm at ss | schematic | met |
-| clock_nonoverlap, clock_early_late | 10, 5 ns | 18.6, 16.1 ns at ss | schematic | met |
-| shifter rows, with the two supply crossings | at most 100 ns | 5.1 ns at ss | schematic | met |
-| comp_trip, comp_kickback, comp_resolve | +-0.5 mV, 0.5 mV, 200 ns | 0.05 / -0.15 / 0.05 mV, 0.40 mV, 4.4 ns | schematic | met |
+| switch_ron | at most 20 kOhm | 9.70 kOhm at ss | schematic | met |
+| clock_nonoverlap, clock_early_late | 10, 5 ns | 43.4, 20.9 ns at ss | schematic | met |
+| shifter rows, with the two supply crossings | at most 100 ns | 4.98 ns at ss | schematic | met |
+| comp_trip, comp_kickback, comp_resolve | +-0.5 mV, 0.5 mV, 200 ns | +0.050 mV at tt, 0.237 mV at ff, 190.6 ns at ss | schematic | met |
 
 The model's estimate at ff splits into the capacitors' share and the OTAs' share as printed by
 the model bench (`noise_caps_uvrms`, `noise_otas_uvrms`). It is an estimate: ngspice has no
 periodic noise analysis, and the devices are silent in transient.
 
-CPU time on one thread at tt (R10): `pm` 2 minutes, `ota`, `trim`, `clock`, `shifter`, `comp` and
-`startup` under a minute each, `logic` 6 s, `model` about 15 minutes (0.6 ms of the whole IP). The
-first whole netlist (359 MOS) costs about 20 to 25 CPU minutes per simulated ms with a 10 ns step
-limit, against the plan's 6.5 (`doc/attempts/whole_ip_transient.md`).
+A calibration run at tt with mismatch sample 1 (the `cal` deck run outside sign-off, 1 ms) completed, but
+it is not a row yet: its third decision went the wrong way with OUT 1.2 mV below VREF, which fits
+the comparator's offset of about 3 mV sigma (listed as `comp_offset_sigma`).
+
+## Simulating the whole IP
+
+The kit's PSP103 has no Newton limiting, and ngspice 45 restarts it from a diverged iterate after
+a rejected step, so a whole-IP transient stops for good wherever one step crosses a fast
+switching edge. The circuits are built so that no node is left floating and every regeneration
+is current-limited and loaded, the clock phases have 10 to 30 ns edges, and the whole-IP decks
+start from a 100 us supply ramp. The decks also carry a time-step guide
+(`benches/time_steps.inc`, typed out by `tools/stepgen.py`): breakpoints every 10 ns for 300 ns
+after each CLK fall, where the comparator regenerates, and for 150 ns after each CLK rise. The
+comparator's decisions need these short steps too. With the 10 ns step limit alone its trip point
+moved by about 1.5 mV. `doc/attempts/whole_ip_transient.md` records the attempts.
+
+CPU time on one thread (R10): the whole IP costs about 17 CPU minutes per simulated ms at tt and
+about 29 at ss. The `response` deck (1.3 ms) takes about 25 CPU minutes at tt, `filter`
+(1.35 ms) about 25 minutes at tt and ff and 45 at ss. `pm` takes 2 minutes, `ota`, `trim`,
+`clock`, `shifter`, `comp` and `startup` under a minute each, and `logic` 6 s.
 
 ## Sign-off
 
@@ -91,7 +114,7 @@ On a fresh machine of the project's kind (ngspice 45, xschem, Icarus, the IHP ki
 
 | Command | What it does |
 |---|---|
-| `make main` | builds every netlist and the co-simulation model, runs the whole filter at tt (supply ramp, enable, calibration, then 10, 5 and 40 kHz tones) and writes `build/main_tt.png`; at present the transient stops before the tones (see `signoff/pending`), so no plot is written yet |
+| `make main` | builds every netlist and the co-simulation model, runs the whole filter at tt (supply ramp, enable, calibration, then a 10 kHz tone), prints its figures and writes `build/main_tt.png` |
 | `make test` | the Python tests of the model and the measurements, then `signoff run` whole |
 
 `make budget` reruns the noise pre-analysis. `bash tb/logic.sh` runs the logic bench alone, and
@@ -111,4 +134,5 @@ On a fresh machine of the project's kind (ngspice 45, xschem, Icarus, the IHP ki
 | `tests/` | Python tests; `tests/faults/` holds the planted faults |
 | `doc/` | design review, design failures, noise budget |
 
-`cells/trim_dac.cir` is typed out by `tools/dacgen.py`.
+`cells/trim_dac.cir` is typed out by `tools/dacgen.py`, and `benches/time_steps.inc` by
+`tools/stepgen.py`.

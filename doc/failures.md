@@ -108,3 +108,64 @@ corner named.
   evaluates all 359 PSP devices (about 2 ms).
 - Fix: not yet. The 24 calibration transients of the mismatch rows do not fit the CI run, so the
   cal bench stops at its time limit and its rows are listed.
+
+## Comparator tail charge and fast strobe edge stopped the whole-IP transient
+- Symptom: with the clamp on the latch tail and a current-limited tail, the calibration deck still
+  stopped with "timestep too small" at strobes (95.4 us at tt, 57.3 us at ff, sample 1).
+- Cause: the node between the tail source and the tail switch dumped its charge into the latch
+  within one step, and the strobe delay's output inverter drove a few fF, so CK and CKB crossed the
+  rail in one 10 ns step while the latch began to regenerate.
+- Fix: the tail switch sits at VDDA above the 3 uA source, the tail carries 40 fF and each latch
+  node 20 fF (MIM), and the strobe gate is weak with 40 fF on CKB.
+
+## Comparator decisions moved by about 1.5 mV with 10 ns time steps
+- Symptom: the `comp` bench with trapezoidal integration and a 10 ns step limit gave trip points of
+  -0.8 to -1.7 mV at tt, ss and ff, against +0.05 to +0.08 mV with 2 ns steps.
+- Cause: numerical error of the regeneration over steps much longer than the latch's time
+  constants. The same error explains wrong decisions at ff with more than 1 mV at the input.
+- Fix: the whole-IP decks place breakpoints every 10 ns in the 300 ns after each CLK fall, where
+  the latch regenerates (`benches/time_steps.inc`). With it the trip points return to the values
+  of the fine-step bench.
+
+## Delayed strobe out of step with the time-step guide
+- Symptom: a strobe delayed by a current-starved stage (0.3 to 0.54 us into PH1 over the corners)
+  needed a 650 ns window of short steps in every period, about 500 time points per us.
+- Cause: the delay follows the bias and the process, so the regeneration could fall anywhere in
+  that window.
+- Fix: the comparator evaluates while PH1 is low. OUT has held through PH1, and the preamplifier's
+  outputs follow it with about 200 ns, so the decision sees OUT settled before the edge, and the
+  regeneration starts within a few ns of the CLK fall.
+
+## Clock phase edges of 2 ns stopped the whole-IP transient
+- Symptom: stops 20 to 40 ns after CLK edges (35.04 us at ss, 144.02 us at tt), on an ordinary
+  PH2D or PH1B edge that overshot the rails in the last accepted step.
+- Cause: the phase drivers switched 80 fF in about 2 ns, several steps after the CLK breakpoint,
+  when the step had grown back to 5 to 10 ns.
+- Fix: weak phase gates and drivers give 10 to 30 ns edges, the non-overlap stage is longer
+  (non-overlap about 44 ns), and the step guide keeps steps short for 150 ns after each CLK edge.
+
+## Bias and OTAs woke within a few steps of a 10 us supply ramp
+- Symptom: stops at 7.4 to 7.7 us (VDDA about 2.4 V), with the OTA mirror and folding nodes falling
+  by 1 V in a step.
+- Cause: the bias turns on at about 2.4 V and every OTA's internal nodes, which carry a few fF,
+  slew as soon as their currents flow.
+- Fix: the whole-IP decks start from a 100 us supply ramp, as real supplies do. The `startup`
+  bench keeps the 10 us and 1 ms ramps for the bias alone.
+
+## Comparator bench stopped at a strobe edge with EN low
+- Symptom: "timestep too small, trouble with node vdda#branch" at 9 us in the `comp` bench.
+- Cause: with EN low the comparator's supply carries a few pA, and at the default abstol of 1 pA
+  that branch current never converged at a strobe edge.
+- Fix: the bench sets abstol to 10 pA.
+
+## Gain at 10 kHz 2.5 dB low at ss
+- Symptom: the `filter` bench at ss gives -2.455 dB against the ideal -3.01 dB at 10 kHz, while
+  5 kHz (+0.14 dB) and 40 kHz (45.7 dB) meet their rows. At ss process and 27 C it is -1.9 dB,
+  at tt -0.19 dB and at ff +0.18 dB.
+- Cause: the OTAs slew. Each phase OTA1 must move about 0.8 pC at the 1 Vpp peaks, and its output
+  current is limited by the 2.5 uA folding sinks, less at ss. OUT of int1 moves at about 0.3 V/us,
+  and its summing node is still 43 mV off VREF when the phase ends. With the first cut's clock
+  generator (2 ns edges, 18 ns non-overlap) the same run gives -2.01 dB, so the slower phase edges
+  cost about 0.45 dB of settling time at ss and the slewing the rest.
+- Fix: not yet. The OTAs need more output current or a smaller integrating-phase load within
+  the 40 uA budget (30.7 uA at tt now). Listed as main_all.

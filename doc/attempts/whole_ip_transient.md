@@ -25,3 +25,33 @@ made on it so far, each a schematic run at tt unless named.
 ## Attempt 4: trapezoidal integration with the 10 ns limit
 - The tt deck of attempt 3 passed its 101 us stop and ran to 102 us in 125 s (about 20 CPU
   minutes a simulated ms). The CI run on this setting is recorded in the README.
+
+## Attempt 5: a numerically tame comparator (clamp, current-limited tail, ratioed latch)
+- The latch tail is held at VSSA in reset and fed by a VBP-mirrored source, the set-reset latch is
+  ratioed (no series stack node), and the strobe was delayed by about 0.4 us into PH1 by a
+  current-starved stage. The trim DAC became one kit device per binary weight (34 MOS, from 57).
+- Calibration deck, 10 us ramp, trap, 10 ns limit, sample 1: stopped at 95.4 us (tt), 71.6 us
+  (ss) and 57.3 us (ff), each at a strobe. The tail source's drain node dumped its charge into the
+  latch in one step, and the delay's output inverter switched CK in one step.
+
+## Attempt 6: slow clock edges, 20 to 40 fF on the latch, 100 us supply ramp
+- Clock phases with 10 to 30 ns edges and 44 ns non-overlap, the tail switch above a 3 uA source,
+  MIM loads on every regenerative node.
+- With the 10 us ramp, ss stopped at 7.7 us (bias turn-on). With a 100 us ramp the runs passed
+  the ramp but stopped at 144.0 us (tt, 20 ns after a CLK edge) and 155.4 us (ff, at a strobe).
+- Tighter charge tolerance (chgtol 1e-15) let two runs reach 0.3 ms, but three of six further
+  samples stopped between 153 and 191 us, and `comp` with 10 ns steps then gave trip points
+  1.5 mV off. Gear stopped at 135.6 us (tt).
+
+## Attempt 7: breakpoints in the windows where the circuit switches
+- A repeating PWL source (`benches/time_steps.inc`) puts a breakpoint every 5 ns in windows after
+  the CLK edges and over the delayed strobe (650 ns). Samples at tt and ff reached 0.4 ms without
+  a stop, and `comp` under the same stepping gave the fine-step trip points (+0.05 to +0.08 mV),
+  but the runs took about 500 time points per us (3.3 CPU s per simulated us).
+
+## Attempt 8: the comparator evaluates while PH1 is low, guide after the CLK edges only
+- The regeneration now starts a few ns after the CLK fall, so one 300 ns window after the fall and
+  a 150 ns window after the rise cover every switching event.
+- With 5 ns spacing, samples 1 and 2 at tt and ff reached 0.4 ms without a stop (about 300 time
+  points per us, 1.9 CPU s per simulated us). `comp` gives the same trip points with 5 or 10 ns
+  spacing (+0.050 mV at tt, ss and ff) and -1.35 to -1.65 mV with the 10 ns limit alone.
