@@ -45,7 +45,7 @@ change after which EN must be toggled is not yet stated (listed in `signoff/pend
 ## Results
 
 All figures are from the `signoff run` of `.ci/run` on a clean clone of this commit (SIGNOFF OPEN,
-30 of 36 rows met, 40 minutes for the rows on 8 cores). They are schematic runs, no block being
+30 of 36 rows met, 44 minutes for the rows and 44 for the whole `.ci/run` on 8 cores). They are schematic runs, no block being
 drawn yet, except where the view says model or logic. `signoff/pending` gives the reason for
 every row that is open.
 
