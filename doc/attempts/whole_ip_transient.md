@@ -55,3 +55,7 @@ made on it so far, each a schematic run at tt unless named.
 - With 5 ns spacing, samples 1 and 2 at tt and ff reached 0.4 ms without a stop (about 300 time
   points per us, 1.9 CPU s per simulated us). `comp` gives the same trip points with 5 or 10 ns
   spacing (+0.050 mV at tt, ss and ff) and -1.35 to -1.65 mV with the 10 ns limit alone.
+- The committed guide uses 10 ns spacing (`tools/stepgen.py`). With it, samples 1 and 2 at tt and
+  ff and sample 1 at ss reached 0.4 ms of the calibration deck without a stop, at about 1.0 to
+  1.1 CPU s per simulated us at tt and 1.75 to 2.1 at ss. In `signoff run`, `response` at tt and
+  `filter` at tt, ss and ff complete; `cal` is cut by its 3-minute limit (listed).
