@@ -169,3 +169,11 @@ corner named.
   cost about 0.45 dB of settling time at ss and the slewing the rest.
 - Fix: not yet. The OTAs need more output current or a smaller integrating-phase load within
   the 40 uA budget (30.7 uA at tt now). Listed as main_all.
+
+## A calibration decision went the wrong way at tt
+- Symptom: the `cal` deck at tt with mismatch sample 1 (1 ms, run outside sign-off) reached DONE
+  at about 925 us, but its third decision went the wrong way with OUT 1.2 mV below VREF.
+- Cause: the comparator's input offset, about 3.2 mV sigma in a 20-instance DC mismatch run: the
+  preamplifier gains only about 2, so the latch's offset is barely divided.
+- Fix: not yet. Offset cancellation or a preamplifier gain of at least 10 with large-area loads;
+  listed as comp_offset_sigma and cal_wrong_decisions.
