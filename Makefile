@@ -11,7 +11,7 @@ SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 MODEL := model/ladder.py model/noise.py model/budget.py
 INTEGRATORS := $(foreach k,1 2 3 4,spice/int$(k).spice)
-PROBES := $(foreach k,1 2 3 4,build/pm/int$(k)_probe.spice)
+PROBES := $(foreach k,2 3 4,build/pm/int$(k)_probe.spice)
 RTL := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 
 .PHONY: all setup cells netlists integrators rtl layout budget test pytest signoff main crossings clean

@@ -1,5 +1,7 @@
 integrator loop phase margins by double injection, both phases, trim codes 0, 16 and 31
-.include build/pm/int1_probe.spice
+* int1_probe.spice is int1 from the netlist signoff hands over (its extracted layout in the models
+* configuration), with OTA1's inverting gates on their own port (benches/pm_bench.py).
+.include int1_probe.spice
 .include build/pm/int2_probe.spice
 .include build/pm/int3_probe.spice
 .include build/pm/int4_probe.spice

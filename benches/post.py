@@ -123,36 +123,51 @@ def complex_column(columns, name):
     return column(columns, f"{name}_re") + 1j * column(columns, f"{name}_im")
 
 
-def loop_gain(voltage_run, current_run, ladder):
-    """Loop gain at a break from its voltage and current injections (Middlebrook).
+def double_injection(tv, returned):
+    """Loop gain at a break from its two injections (Middlebrook).
 
-    The voltage run gives Tv = -V(VG)/V(P) across vinj. The current run, into P with vinj
-    shorted, gives Ti as the current into the VG side (vinj's own current) over that into the
-    gate. Then 1/(1+T) = 1/(1+Tv) + 1/(1+Ti)."""
+    tv is the voltage run's -V(VG)/V(P) across the series source. returned is the current run's
+    share of the injected current that flows into the VG side (the series source's own current),
+    so Ti = returned/(1 - returned). Then 1/(1+T) = 1/(1+Tv) + 1/(1+Ti)."""
+    ti = returned / (1 - returned)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def loop_gain(voltage_run, current_run, ladder):
+    """Frequency and loop gain of one ladder of benches/pm.sp from its voltage and current runs."""
     frequency = column(voltage_run, "frequency")
     if frequency.shape != column(current_run, "frequency").shape or \
             not np.allclose(frequency, column(current_run, "frequency"), rtol=1e-6, atol=0):
         raise MeasureError("the voltage and current runs have different frequencies")
     tv = -complex_column(voltage_run, f"{ladder}_g") / complex_column(voltage_run, f"{ladder}_p")
-    returned = complex_column(current_run, f"{ladder}_i")
-    ti = returned / (1 - returned)
-    return frequency, (tv * ti - 1) / (tv + ti + 2)
+    return frequency, double_injection(tv, complex_column(current_run, f"{ladder}_i"))
 
 
 def phase_margin(frequency, gain):
-    """Phase margin and unity-gain frequency at the last fall of |T| through 1."""
-    magnitude_db = 20 * np.log10(np.abs(gain))
+    """Phase margin and unity-gain frequency: the lowest margin over every fall of |T| through 1.
+
+    The margin is 180 deg plus T's angle at the fall, taken within +-180 deg, so a loop of the
+    wrong sign reads about -120 deg where the right one reads 60."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.size < 2 or frequency.shape != gain.shape:
+        raise MeasureError("loop gain and frequency differ in length or are too short")
+    with np.errstate(divide="ignore"):
+        magnitude_db = 20 * np.log10(np.abs(gain))
     if not np.all(np.isfinite(magnitude_db)) or np.any(np.diff(frequency) <= 0):
         raise MeasureError("loop gain not finite, or frequencies not rising")
     falls = np.nonzero((magnitude_db[:-1] >= 0) & (magnitude_db[1:] < 0))[0]
     if falls.size == 0:
         raise MeasureError("the loop gain never falls through unity in the sweep")
-    i = falls[-1]
-    share = magnitude_db[i] / (magnitude_db[i] - magnitude_db[i + 1])
     phase = np.degrees(np.unwrap(np.angle(gain)))
     log_f = np.log10(frequency)
-    unity = 10 ** (log_f[i] + share * (log_f[i + 1] - log_f[i]))
-    return 180 + phase[i] + share * (phase[i + 1] - phase[i]), unity
+    found = []
+    for i in falls:
+        share = magnitude_db[i] / (magnitude_db[i] - magnitude_db[i + 1])
+        angle = phase[i] + share * (phase[i + 1] - phase[i])
+        margin = (angle + 360) % 360 - 180          # 180 deg plus the angle, within +-180
+        found.append((margin, 10 ** (log_f[i] + share * (log_f[i + 1] - log_f[i]))))
+    return min(found)
 
 
 def pm(folder):

@@ -11,8 +11,15 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
-from int1_pm import loop_gain, margin, phase_margin, probe_netlist, worst  # noqa: E402
-from measure import MeasureError, read_wrdata  # noqa: E402
+from int1_pm import margin  # noqa: E402
+from measure import MeasureError, read_wrdata, worst  # noqa: E402
+from pm_bench import probe_netlist  # noqa: E402
+from post import double_injection, phase_margin  # noqa: E402
+
+
+def loop_gain(forward, ret, current):
+    """The double injection as int1_pm reads its two runs."""
+    return double_injection(-ret / forward, current)
 
 
 def injections(h, z_forward, z_return):

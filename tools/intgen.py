@@ -107,7 +107,8 @@ def main():
     ladder, side, unit = choose()
     target = Path(folders[0] if folders else "spice")
     target.mkdir(parents=True, exist_ok=True)
-    for k in range(1, 5):
+    # int1's probe is cut from the netlist signoff hands over (benches/pm_bench.py)
+    for k in range(2 if probe else 1, 5):
         name = f"int{k}_probe" if probe else f"int{k}"
         (target / f"{name}.spice").write_text(integrator(k, ladder, int(side), unit, probe))
 
