@@ -50,6 +50,9 @@ r4x4 out vg4 {runit}
 .nodeset v(vg1)={vdd/2} v(vg2)={vdd/2} v(vg3)={vdd/2} v(vg4)={vdd/2}
 .nodeset v(x1)={vdd/2} v(x2)={vdd/2} v(x3)={vdd/2} v(out)={vdd/2}
 .nodeset v(vbn)=0.8 v(iref)=0.8 v(vbnc)=1.3 v(vbp)={vdd-0.9} v(vbpc)={vdd-1.7}
+* At ss the sweep's first point needs more than the default 100 Newton iterations (with the
+* default it fell through gmin and source stepping), and some later points more than 50.
+.option itl1=300 itl2=300
 
 * CODE AND CAL
 * The code is swept as a voltage and split into bits, each through 1 kOhm to the DAC. Between

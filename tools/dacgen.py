@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Type out the trim DAC (cells/trim_dac.cir) from its unit device and bit weights."""
 
-UNIT_W, UNIT_L = 2, 8     # um, one unit: 14 nA
+UNIT_W, UNIT_L = 2, 8     # um, one unit: 17 nA
 BITS = 5
 
 
@@ -13,14 +13,14 @@ def unit(count):
 out = ["* Typed out by tools/dacgen.py; edit the generator.",
        ".subckt trim_dac IREF CODE4 CODE3 CODE2 CODE1 CODE0 CAL FOLDA FOLDB VDDA VSSA",
        "* REFERENCE DIVIDER",
-       "* Each stage divides by a count of equal fingers, so the unit current keeps 1/36 of IREF",
+       "* Each stage divides by a count of equal fingers, so the unit current keeps 1/30 of IREF",
        "* at every corner.",
        "XMR IREF IREF VSSA VSSA sg13_hv_nmos w=1u l=4u ng=1 ; VBN unit, takes the 0.5 uA reference",
        "XMH0 H0 IREF VSSA VSSA sg13_hv_nmos w=1u l=4u ng=1 ; lower half of a two-unit stack, 0.25 uA",
        "XMH1 PG IREF H0 VSSA sg13_hv_nmos w=1u l=4u ng=1 ; upper half of the stack",
        "XMP PG PG VDDA VDDA sg13_hv_pmos w=3u l=4u ng=3 ; three diode fingers, 83 nA each",
        "XMPO NG PG VDDA VDDA sg13_hv_pmos w=1u l=4u ng=1 ; one finger, a third of the stack current",
-       f"XMN NG NG VSSA VSSA sg13_hv_nmos {unit(6)} ; six diode units, 14 nA each",
+       f"XMN NG NG VSSA VSSA sg13_hv_nmos {unit(5)} ; five diode units, 17 nA each: the step at OUT is 1.1 mV at -40 C",
        "* CODE COMPLEMENTS"]
 for b in range(BITS - 1, -1, -1):
     out.append(f"XIN{b} CODE{b}B CODE{b} VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 ; minimum inverter, static load")

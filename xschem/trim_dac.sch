@@ -46,12 +46,12 @@ C {lab_pin.sym} 1660 0 0 0 {name=l4_G lab=PG}
 C {lab_pin.sym} 1700 -30 0 1 {name=l4_S lab=VDDA}
 C {lab_pin.sym} 1700 0 0 1 {name=l4_B lab=VDDA}
 T {one finger, a third of the stack current} 1740 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=MN model=sg13_hv_nmos spiceprefix=X w=12u l=8u ng=6}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=MN model=sg13_hv_nmos spiceprefix=X w=10u l=8u ng=5}
 C {lab_pin.sym} 2120 -30 0 1 {name=l5_D lab=NG}
 C {lab_pin.sym} 2080 0 0 0 {name=l5_G lab=NG}
 C {lab_pin.sym} 2120 30 0 1 {name=l5_S lab=VSSA}
 C {lab_pin.sym} 2120 0 0 1 {name=l5_B lab=VSSA}
-T {six diode units, 14 nA each} 2160 40 0 0 0.15 0.15 {}
+T {five diode units, 17 nA each: the step at OUT is 1.1 mV at -40 C} 2160 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=IN4 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.45u ng=1}
 C {lab_pin.sym} 20 170 0 1 {name=l6_D lab=CODE4B}
 C {lab_pin.sym} -20 200 0 0 {name=l6_G lab=CODE4}

@@ -223,9 +223,12 @@ corner named.
   steps of 0.94 mV, against about +-24 mV in 1.5 mV steps.
 - Cause: the DAC's current moves OUT by that current over OTA1's gm, and the larger tail raised
   the gm by about a quarter.
-- Fix: not yet. A DAC unit of 1/30 of IREF (five diode units in its divider in place of six)
-  left the `trim` bench with no operating point at ss, so the unit stays at 1/36 and the three
-  trim rows at OUT stay listed at ss.
+- Fix: a DAC unit of 1/30 of IREF (five diode units in its divider in place of six). Its first
+  try left the `trim` bench with no operating point at ss: the sweep's first point needs more
+  than ngspice's default 100 Newton iterations there, and fell through gmin and source stepping,
+  while a plain `op` of the same circuit converged. With `itl1=300 itl2=300` in `trim.sp` the
+  schematic trim bench (`signoff sim ... trim`) gives +18.2, -16.9 mV and 1.13 mV a step at ss,
+  +23.9, -22.0 and 1.48 at tt, +29.3, -27.0 and 1.82 at ff.
 
 ## Comparator tail floated while EN was low
 - Symptom: "Transient op failed" at ss in the `trim` and `ota` benches, which load the bias with
