@@ -15,14 +15,16 @@ cinp inp 0 0.4p
 rinn cm inn 1k
 cinn inn 0 0.4p
 
-* STROBE (PH1B) RISES AT 1, 3, 5 us ..., EN RISES AT 20 us
+* STROBE (PH1B) RISES AT 1, 3, 5 us ..., EN RISES AT 10 us
+* From EN the tail charges the pair's well for about 3 us and the preamplifier then settles with
+* its 6 us time constant, so the low decision at 31 us comes 21 us after EN.
 * The strobes from 33 to 51 us are left out, so the preamplifier settles on +1 mV for five of its
 * time constants before the strobe at 53 us, and that strobe overturns the low decision of 31 us.
 vclk clk 0 pulse(0 {vdd} 1u 5n 5n 995n 2u)
 vgate gate 0 pwl 0 {vdd} 32u {vdd} 32.01u 0 52u 0 52.01u {vdd}
 bstb stbsrc 0 v=v(clk)*v(gate)/{vdd}
 rstb stbsrc strobe 1k
-ven ensrc 0 pwl 0 0 20u 0 20.005u {vdd}
+ven ensrc 0 pwl 0 0 10u 0 10.005u {vdd}
 ren ensrc en 1k
 coutp outp 0 10f
 .ic v(xc.q)=0 v(xc.qb)={vdd}
@@ -53,7 +55,7 @@ if kick_n > kick_p
 end
 
 * supply current, EN low and EN high over whole strobe periods
-meas tran i_off avg i(vdda) from=10u to=18u
+meas tran i_off avg i(vdda) from=2u to=8u
 meas tran i_en avg i(vdda) from=22u to=30u
 let idd_off_na=-1e9*i_off
 let idd_en_ua=-1e6*i_en

@@ -4,7 +4,7 @@ ota_fc and ota_fc4 open loop, loop margins, noise and swing
 * bias_cgm with the load that it carries in sieve_core: four OTAs, one of them the OTA under
 * test, the comparator and the trim DAC at its mid code on OTA1's folds, crossed as in
 * sieve_core. The other OTAs are followers at the common mode. The comparator is enabled with
-* its latch in reset. Disabled, its preamplifier's tail floats and the operating point fails.
+* its latch in reset, as while calibrating, so its tail draws on VBP.
 .subckt bias_ota1 vbp vbpc vbnc vbn cm vdda
 xbias vbp vbpc vbnc vbn iref biasok vdda 0 bias_cgm
 xdac iref vdda 0 0 0 0 0 foldb folda vdda 0 trim_dac

@@ -35,8 +35,7 @@ rdc1 X1 VG1 1g
 rdc2 X2 VG2 1g
 rdc3 X3 VG3 1g
 rdc4 OUT VG4 1g
-* The comparator is enabled with its latch in reset. Disabled, its preamplifier's tail floats
-* and the operating point fails.
+* The comparator is enabled with its latch in reset, as while calibrating, so its tail draws on VBP.
 xcomp OUT VREF 0 HI CMPA VBP VBN VDDA 0 comp
 .ends
 

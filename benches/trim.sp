@@ -24,12 +24,16 @@ vfa folda fad 0
 vfb foldb fbd 0
 vsd vdda vdad 0
 xdac iref c4 c3 c2 c1 c0 cal fbd fad vdad 0 trim_dac
-xota1 vref vg1 x1 vbp vbpc vbnc vbn folda foldb vdda 0 ota_fc
-xota2 vref vg2 x2 vbp vbpc vbnc vbn fa2 fb2 vdda 0 ota_fc
-xota3 vref vg3 x3 vbp vbpc vbnc vbn fa3 fb3 vdda 0 ota_fc
-xota4 vref vg4 out vbp vbpc vbnc vbn fa4 fb4 vdda 0 ota_fc4
-* The comparator is enabled with its latch in reset. Disabled, its preamplifier's tail floats
-* and the operating point fails at ss.
+xota1 vos1p vg1 x1 vbp vbpc vbnc vbn folda foldb vdda 0 ota_fc
+xota2 vos2p vg2 x2 vbp vbpc vbnc vbn fa2 fb2 vdda 0 ota_fc
+xota3 vos3p vg3 x3 vbp vbpc vbnc vbn fa3 fb3 vdda 0 ota_fc
+xota4 vos4p vg4 out vbp vbpc vbnc vbn fa4 fb4 vdda 0 ota_fc4
+* A source in series with each OTA's non-inverting input, at 0 V but for the offset gains below
+vos1 vos1p vref 0
+vos2 vos2p vref 0
+vos3 vos3p vref 0
+vos4 vos4p vref 0
+* The comparator is enabled with its latch in reset, as while calibrating, so its tail draws on VBP.
 xcomp out vref 0 vdda cmpa vbp vbn vdda 0 comp
 
 emx1 mx1 vref vref x1 1
@@ -157,5 +161,20 @@ let idd_ua = vecmax(idd)
 echo "halfstep_mv = $&halfstep_mv"
 echo "halfstep_lsb = $&halfstep_lsb"
 echo "idd_ua = $&idd_ua"
+
+* OFFSET GAINS: OUT's move for 1 mV in series with each OTA's input in turn, code 16, CAL low.
+* The ladder's charge balance gives 2.5, 1.25, 1.25 and 1 (model/noise.py, offset_gains).
+alter vcal dc = 0
+alter vcode dc = 16
+op
+let out_rest = v(out)-v(vref)
+set out_rest = "$&out_rest"
+foreach k 1 2 3 4
+  alter vos$k dc = 1m
+  op
+  let offset_gain = (v(out)-v(vref)-$out_rest)/1m
+  echo "offset_gain_ota$k = $&offset_gain"
+  alter vos$k dc = 0
+end
 .endc
 .end

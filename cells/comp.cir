@@ -4,6 +4,7 @@ XMEN ENB EN VSSA VSSA sg13_hv_nmos w=0.3u l=0.45u ng=1 ; minimum inverter, drive
 XMENP ENB EN VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u ng=1 ; minimum inverter, drives two gates
 XMSW SW ENB VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 ; open while EN is low, so no current flows
 XMT TAIL VBP SW VDDA sg13_hv_pmos w=1u l=4u ng=1 ; half unit, 0.25 uA
+XMTL TAIL ENB VSSA VSSA sg13_hv_nmos w=0.3u l=4u ng=1 ; holds the tail at VSSA while EN is low, so it never floats; the pair's well then charges in about 3 us after EN
 
 * PREAMPLIFIER
 * The diode loads carry cross-coupled devices of 0.7 times their width, so the differential load

@@ -234,10 +234,12 @@ corner named.
 - Symptom: "Transient op failed" at ss in the `trim` and `ota` benches, which load the bias with
   the comparator as sieve_core does.
 - Cause: with EN low the tail switch is open and nothing defines the preamplifier's tail node.
-- Fix: the benches enable the comparator with its latch in reset, as the calibration does. A
-  small NMOS that held the tail at VSSA while EN was low left `comp` at ss with no decision at
-  its measured strobe, so it was taken out again, and the cell still leaves the tail undefined
-  while EN is low.
+- Fix: a weak NMOS (0.3u x 4u, gated by ENB) holds the tail at VSSA while EN is low. A first
+  try of it left `comp` at ss with no decision at its measured strobe: the bench raised EN only
+  11 us before its first measured decision, and from VSSA the tail charges the pair's well in about
+  3 us before the preamplifier settles with its 6 us time constant. The bench now raises EN at
+  10 us, 21 us before that decision (the calibration waits longer before its first strobe), and
+  `comp` meets its rows at tt, ss and ff (resolution 176 ns at ss).
 
 ## Loop margins above 90 degrees while integrating
 - Symptom: double injection read 91 to 100 deg for each loop in its integrating phase, where a
