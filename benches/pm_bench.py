@@ -60,12 +60,19 @@ def probe_netlist(text):
     return "\n".join(out) + "\n", moved
 
 
-def main():
+def run_with_probe(deck):
+    """Cut int1_probe.spice from signoff's netlist into the run folder and run benches/DECK.sp
+    there; returns the folder and the count of gates moved onto the probe."""
     folder = Path(environment("SIGNOFF_DIR"))
     spiceinit(folder)
     text, moved = probe_netlist(Path(environment("SIGNOFF_NETLIST")).read_text())
     (folder / "int1_probe.spice").write_text(text)
-    run_deck(folder, "pm", (ROOT / "benches/pm.sp").read_text())
+    run_deck(folder, deck, (ROOT / f"benches/{deck}.sp").read_text())
+    return folder, moved
+
+
+def main():
+    folder, moved = run_with_probe("pm")
     print(f"int1_probe_gates = {moved}")
     for name, value in pm(folder).items():
         print(f"{name} = {value:.6g}")

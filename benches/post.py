@@ -112,6 +112,67 @@ def cal(columns):
     return figures
 
 
+def cal_ramp(columns):
+    """benches/cal_ramp.sp: DONE after the 1 ms supply ramp, and the offset after it."""
+    time = column(columns, "time")
+    vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+    offset = (column(columns, "v(out)") - column(columns, "v(vref)")) * 1e3
+    t_bias = first_crossing(time, column(columns, "v(xdut.biasok)"), vddd / 2)
+    t_done = first_crossing(time, column(columns, "v(done)"), vddd / 2, after=t_bias)
+    window = (t_done + 40e-6, t_done + 60e-6)
+    if time[-1] < window[1]:
+        raise MeasureError(f"the run ends at {time[-1] * 1e6:.0f} us, before the window after DONE")
+    return {"biasok_us": t_bias * 1e6, "done_after_biasok_us": (t_done - t_bias) * 1e6,
+            "offset_after_mv": abs(mean_between(time, offset, *window))}
+
+
+# benches/comp_int4.sp: OUT rises across VREF, then falls back
+COMP_RAMPS = {"up": (150e-6, 550e-6), "down": (570e-6, 970e-6)}
+
+
+def best_threshold(inputs, decisions):
+    """The trip point that the fewest decisions disagree with, as (mid of the best range, count).
+
+    A decision is high where the input lies above the trip point."""
+    inputs, decisions = np.asarray(inputs, float), np.asarray(decisions, bool)
+    if inputs.size < 10 or inputs.size != decisions.size or not np.all(np.isfinite(inputs)):
+        raise MeasureError("too few decisions, or inputs and decisions of unequal length")
+    if decisions.all() or not decisions.any():
+        raise MeasureError("every decision is the same: the ramp never crossed the trip point")
+    levels = np.unique(inputs)
+    candidates = np.concatenate([[levels[0] - 1.0], (levels[1:] + levels[:-1]) / 2, [levels[-1] + 1.0]])
+    counts = np.array([np.count_nonzero((inputs > c) != decisions) for c in candidates])
+    best = candidates[counts == counts.min()]
+    return float((best.min() + best.max()) / 2), int(counts.min())
+
+
+def comp_int4(columns):
+    """Trip point of the comparator against OUT - VREF at its strobes, behind the real int4.
+
+    Each strobe (PH1 falling) is judged against OUT - VREF over the 200 ns before it, and its
+    decision is read 800 ns later. The trip point is found on the rising ramp and on the falling
+    one, and their mean is the trip point. trip_period_mv does the same against OUT averaged over
+    the whole period before the strobe, as the preamplifier and the converter see it. Near the trip point the decisions may alternate (the
+    set-reset latch's load leans each decision away from the last); the count of decisions that
+    disagree with the best trip point on each ramp is printed beside it."""
+    time = column(columns, "time")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "3.3"))
+    offset = (column(columns, "v(out)") - column(columns, "v(vref)")) * 1e3
+    strobes = crossings(time, column(columns, "v(ph1)"), vdd / 2, rising=False)
+    result = {}
+    for name, (start, stop) in COMP_RAMPS.items():
+        chosen = strobes[(strobes > start) & (strobes < stop)]
+        if time[-1] < stop + 1e-6:
+            raise MeasureError(f"the run ends at {time[-1] * 1e6:.1f} us, before the {name} ramp does")
+        inputs = np.array([mean_between(time, offset, t - 200e-9, t) for t in chosen])
+        averaged = np.array([mean_between(time, offset, t - CLOCK, t) for t in chosen])
+        decisions = np.interp(chosen + 800e-9, time, column(columns, "v(cmpa)")) > vdd / 2
+        result[f"trip_{name}_mv"], result[f"disagree_{name}"] = best_threshold(inputs, decisions)
+        result[f"trip_period_{name}_mv"], _ = best_threshold(averaged, decisions)
+    return {"trip_mv": (result["trip_up_mv"] + result["trip_down_mv"]) / 2,
+            "trip_period_mv": (result["trip_period_up_mv"] + result["trip_period_down_mv"]) / 2, **result}
+
+
 # benches/pm.sp: ladder a holds PH1 closed, ladder b PH2, each run at three trim codes
 PM_LADDERS = {"a": 1, "b": 2}
 PM_CODES = (0, 16, 31)
@@ -205,8 +266,9 @@ def main():
     kind = sys.argv[1] if len(sys.argv) > 1 else ""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        if kind in ("response", "filter", "cal"):
-            measure = {"response": response, "filter": filtering, "cal": cal}[kind]
+        if kind in ("response", "filter", "cal", "cal_ramp", "comp_int4"):
+            measure = {"response": response, "filter": filtering, "cal": cal, "cal_ramp": cal_ramp,
+                       "comp_int4": comp_int4}[kind]
             figures = measure(read_wrdata(folder / f"{kind}.data"))
         elif kind == "pm":
             figures = pm(folder)

@@ -30,13 +30,16 @@ First review
      - blocks noise for some scalings
      - OTA budget 40 nV/rtHz and 1 uV/rtHz at 10 Hz; Cu sized at ff; a non-inverting branch is a
        positive resistor from an inverted copy of its node.
-     - ``tests/test_model.py`` (offset gains 2.5, 1.25, 1.25, 1), ``model.noise_uvrms``.
+     - ``tests/test_model.py`` (offset gains 2.5, 1.25, 1.25, 1), ``model.noise_uvrms``; on
+       transistors, ``trim`` puts 1 mV in series with each OTA in turn in the ladder at DC
+       (rows ``offset_gain_ota1`` to ``offset_gain_ota4``; 2.499, 1.250, 1.250, 1.000 at tt).
    * - R3
      - Pre-trim offset sigma 8 to 11 mV at OUT with 3 mV OTAs; the trim range shrinks to
        +-18 mV at -40 C.
      - blocks offset_after on a third of seeds
      - OTA1 sigma at most 1.5 mV, the others 2 mV; budget 5.5 mV at OUT.
-     - ``cal.offset_before_mv`` over the mismatch run; offset gains by the model test.
+     - ``cal.offset_before_mv`` over the mismatch run; offset gains by the model test and by
+       the ``offset_gain_ota*`` rows of ``trim`` on transistors.
    * - R4
      - The search ends on the highest code with OUT above VREF, leaving 0 to 1 step.
      - costs margin on offset_after
@@ -52,8 +55,9 @@ First review
      - Kickback of a large latch pair onto OUT and VREF.
      - blocks offset_after
      - Preamplifier carries the matched pair, on only during CAL; small latch behind it.
-     - ``comp`` bench (kickback, trip point); the comparator bench with the real int4 is not
-       built yet (listed).
+     - ``comp`` bench (kickback, trip point); ``comp_int4``: the comparator behind the real
+       int4, VREF through 1 kOhm, the converter tracking and holding, trip point from a rising
+       and a falling ramp of OUT (row ``comp_int4_trip``).
    * - R7
      - Power-up settling seen at the MSB decision.
      - blocks offset_after
@@ -95,7 +99,8 @@ Second review
      - BIASOK also needs VDDA above about 2.7 V (a supply detector in ``bias_cgm``), so the
        logic stays in reset until the OTAs and switches work.
      - ``startup`` prints the supply at which BIASOK rises (2.72 to 2.78 V over the corners).
-       A ``cal`` run with EN high through a 1 ms ramp is not built yet (listed).
+       ``cal_ramp``: the whole IP with EN high through a 1 ms supply ramp at tt (rows
+       ``cal_ramp_offset``, ``cal_ramp_done``).
    * - S2
      - Level shifters never run with VDDD low and VDDA high.
      - a stuck shifter stops the filter
@@ -185,14 +190,15 @@ Review of the first cut
        160 mV towards VREF, and a 5 uA folded cascode slews at its 2.5 uA sinks.
      - blocks main_all
      - OTA1 to OTA3 at 6.5 uA (3.25 uA sinks, 5 uA tail). The plan's 5 uA row stays listed
-       (``doc/attempts/ota_slew.md``), and so does the trim range at ss, which fell with OTA1's
-       larger gm.
+       (``doc/attempts/ota_slew.md``). The trim range at ss, which fell with OTA1's larger gm,
+       came back with a DAC unit of 1/30 of IREF in place of 1/36.
      - ``filter`` at every corner; ``ota_current`` (listed).
    * - F7
      - The trim's range and step were never measured at OUT through the real ladder.
      - can hide a trim that cannot reach the offset
      - ``trim`` measures OUT at codes 0 and 31 and the mean step.
-     - ``trim_out_up``, ``trim_out_down``, ``trim_out_step``.
+     - ``trim_out_up``, ``trim_out_down``, ``trim_out_step`` (met at tt, ss, ff and at the
+       five crossing corners with the 1/30 unit).
    * - F8
      - Smaller findings: the trim sign in a comment of ``sieve_core``; the half step held at
        0.75 mV in ``post.py``; ``offset_before`` read while about 5% of the offset still settles;
@@ -206,5 +212,12 @@ Review of the first cut
        DC run with 1 mV in series with each OTA (R2, R3), a ``cal`` run through a 1 ms supply
        ramp (S1).
      - each can hide a fault in the calibration
-     - Not built yet.
-     - Open (listed).
+     - Built: ``comp_int4``, the ``offset_gain_ota*`` rows of ``trim``, ``cal_ramp``.
+     - See R2, R3, R6 and S1.
+   * - F10
+     - The comparator's preamplifier tail floated while EN was low (found while building the
+       block benches on the real bias: their operating point failed at ss).
+     - an undefined node in the product; can stop a transient
+     - A weak NMOS gated by ENB holds the tail at VSSA while EN is low. From VSSA the pair's well
+       charges in about 3 us after EN, far inside the wait before the first strobe.
+     - ``comp`` (EN now 21 us before its first measured decision), ``comp_int4``, ``cal``.

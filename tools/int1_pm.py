@@ -10,8 +10,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from measure import MeasureError, column, read_wrdata, worst  # noqa: E402
-from model_bench import BenchError, environment, run_deck, spiceinit  # noqa: E402
-from pm_bench import probe_netlist  # noqa: E402
+from model_bench import BenchError  # noqa: E402
+from pm_bench import run_with_probe  # noqa: E402
 from post import complex_column, double_injection, phase_margin  # noqa: E402
 
 RUNS = [(phase, code) for phase in (1, 2) for code in (0, 16, 31)]
@@ -30,12 +30,7 @@ def margin(voltage, current):
 
 
 def main():
-    folder = Path(environment("SIGNOFF_DIR"))
-    spiceinit(folder)
-    text, moved = probe_netlist(Path(environment("SIGNOFF_NETLIST")).read_text())
-    (folder / "int1_probe.spice").write_text(text)
-    run_deck(folder, "int1_pm", (ROOT / "benches/int1_pm.sp").read_text())
-
+    folder, moved = run_with_probe("int1_pm")
     print(f"probe_gates = {moved}")
     margins = []
     for phase, code in RUNS:

@@ -1,0 +1,24 @@
+whole IP: power-up calibration with EN high through a 1 ms supply ramp
+.include benches/whole_ip.inc
+
+* The supplies and the reference take 1 ms to rise, and EN is tied high from the start, so the
+* logic leaves reset only when its supply and BIASOK allow, and calibrates while nothing settles
+* but the circuit itself. This overrides the harness's 100 us ramp.
+.param tramp=1m
+
+* ENABLE rises with the logic supply, through 1 kOhm
+ven ens 0 pwl(0 0 {tramp} {vddd})
+ren ens en 1k
+
+* IN at the reference
+vins ins 0 pwl(0 0 {tramp} {vdd/2})
+rin ins in 10k
+
+.control
+save out vref done en xdut.biasok
+tran 0.1u 1.85m 0 10n
+set wr_singlescale
+set wr_vecnames
+wrdata cal_ramp.data v(out) v(vref) v(done) v(en) v(xdut.biasok)
+.endc
+.end

@@ -38,9 +38,14 @@ with a 16 um x 16 um cap_cmim unit (0.387 pF). `make budget` prints the choice
 | EN | in | VDDD | low holds the logic in reset with the trim at mid code; a rising edge starts calibration |
 | DONE | out | VDDD | high once the trim code is final, until EN falls |
 
-The trim step follows the input pair's gm, so it moves by -22% at -40 C and +20% at 85 C. A code
-found at one temperature is not recalibrated when the die warms or cools, and the temperature
-change after which EN must be toggled is not yet stated (listed in `signoff/pending`).
+The trim step follows the input pair's gm, so it moves by -22% at -40 C and +20% at 85 C (the
+`trim` bench's step at OUT: 1.13 mV at ss, -40 C, 1.48 at tt, 1.82 at ff, 85 C), about 0.33% a
+kelvin. A code found at one temperature is not recalibrated when the die warms or cools: the
+correction the code applies drifts by 0.33% of itself a kelvin, up to 80 uV/K at the ends of the
++-24 mV range. Toggle EN after a temperature change of 15 K, so that this drift stays under
+1.2 mV beside a residual of at most 2.5 mV (an estimate from the step's measured temperature
+coefficient; no calibrated part was simulated through a temperature sweep, and the drift of the
+OTAs' own offsets is not included).
 
 ## Results
 

@@ -70,3 +70,27 @@ made on it so far, each a schematic run at tt unless named.
   the 10 ns limit up to the stop.
 - The decks keep the 10 ns limit. The whole IP costs about 17 CPU minutes per simulated ms at tt
   and 30 to 34 at ss (one thread, with other runs on the machine), against an aim of 8.
+
+## Attempt 10: guide breakpoints every 20 ns
+- The guide's windows cost about 260 of the 425 time points a clock period (a histogram of the
+  time points of a 200 us calibration deck at tt, sample 1): after each breakpoint ngspice cuts
+  the next step to a tenth of the interval. With breakpoints every 20 ns in the same windows the
+  200 us deck took 34113 time points against 41886, 277 s against 347 s at tt and 415 s against
+  486 s at ss (eight runs at once on the 8 cores).
+- The full 1.25 ms calibration deck with this guide completed at tt and ss (sample 1: offset_after
+  0.465 and 0.062 mV against 0.462 and 0.059 mV with the committed guide), but stopped at ff
+  (sample 1) at 910.07 us, 72 ns after a CLK fall, where the comparator regenerates. The decks
+  keep 10 ns spacing.
+- With the committed guide the same deck (circuit of commit 4c5223c) completed at tt (samples 1
+  to 3), ss and ff (sample 1 each) in 39 to 63 minutes each, eight runs at once: about 31 CPU
+  minutes a simulated ms at tt and ff and 50 at ss on the loaded machine.
+
+## Attempt 11: looser Newton tolerances
+- abstol 1e-10 and vntol 10 uV (from 1 pA and 1 uV) on the same 200 us deck: 110k Newton
+  iterations against 115k and 5% less time at tt, no gain at ss. Not taken.
+
+## Where the time goes
+- At tt the 200 us deck ran 2.7 Newton iterations a time point, and 81% of the time went to
+  loading the matrix: 436 PSP103 devices (146 of them in the extracted int1, one per drawn
+  finger and dummy), at about 2 ms an iteration. Speed now rests on fewer devices or fewer time
+  points in the switching windows, and every change there has moved where the transient stops.
