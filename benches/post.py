@@ -152,9 +152,10 @@ def comp_int4(columns):
     Each strobe (PH1 falling) is judged against OUT - VREF over the 200 ns before it, and its
     decision is read 800 ns later. The trip point is found on the rising ramp and on the falling
     one, and their mean is the trip point. trip_period_mv does the same against OUT averaged over
-    the whole period before the strobe, as the preamplifier and the converter see it. Near the trip point the decisions may alternate (the
-    set-reset latch's load leans each decision away from the last); the count of decisions that
-    disagree with the best trip point on each ramp is printed beside it."""
+    the whole period before the strobe, as the preamplifier (6 us time constant) sees it. Near
+    the trip point the decisions may alternate (the set-reset latch's load leans each decision
+    away from the last); the count of decisions that disagree with the best trip point on each
+    ramp is printed beside it."""
     time = column(columns, "time")
     vdd = float(os.environ.get("SIGNOFF_VDD", "3.3"))
     offset = (column(columns, "v(out)") - column(columns, "v(vref)")) * 1e3

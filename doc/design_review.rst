@@ -57,7 +57,10 @@ First review
      - Preamplifier carries the matched pair, on only during CAL; small latch behind it.
      - ``comp`` bench (kickback, trip point); ``comp_int4``: the comparator behind the real
        int4, VREF through 1 kOhm, the converter tracking and holding, trip point from a rising
-       and a falling ramp of OUT (row ``comp_int4_trip``).
+       and a falling ramp of OUT (row ``comp_int4_trip``: -0.48, -0.23 and -1.30 mV at tt, ss
+       and ff against OUT held before the strobe, the ff miss listed; row
+       ``comp_int4_trip_period``: +0.40, +0.30 and +0.47 mV against OUT's mean over the period,
+       which the preamplifier sees and the calibration nulls; ``doc/failures.md``).
    * - R7
      - Power-up settling seen at the MSB decision.
      - blocks offset_after
@@ -100,7 +103,9 @@ Second review
        logic stays in reset until the OTAs and switches work.
      - ``startup`` prints the supply at which BIASOK rises (2.72 to 2.78 V over the corners).
        ``cal_ramp``: the whole IP with EN high through a 1 ms supply ramp at tt (rows
-       ``cal_ramp_offset``, ``cal_ramp_done``).
+       ``cal_ramp_offset``, ``cal_ramp_done``): BIASOK at 825 us, DONE 806 us later, 0.24 mV
+       after trim (``signoff sim ... cal_ramp --corner tt``, extracted int1, 50 minutes with
+       the machine loaded).
    * - S2
      - Level shifters never run with VDDD low and VDDA high.
      - a stuck shifter stops the filter
@@ -197,8 +202,10 @@ Review of the first cut
      - The trim's range and step were never measured at OUT through the real ladder.
      - can hide a trim that cannot reach the offset
      - ``trim`` measures OUT at codes 0 and 31 and the mean step.
-     - ``trim_out_up``, ``trim_out_down``, ``trim_out_step`` (met at tt, ss, ff and at the
-       five crossing corners with the 1/30 unit).
+     - ``trim_out_up``, ``trim_out_down``, ``trim_out_step`` (met at tt, ss, ff and at four
+       crossing corners with the 1/30 unit; at ss_fast_passives the bench finds no operating
+       point since commit 874732f, which added the comparator's tail pull-down and the bench's
+       offset sources; listed in ``crossing_misses``).
    * - F8
      - Smaller findings: the trim sign in a comment of ``sieve_core``; the half step held at
        0.75 mV in ``post.py``; ``offset_before`` read while about 5% of the offset still settles;
@@ -221,3 +228,15 @@ Review of the first cut
      - A weak NMOS gated by ENB holds the tail at VSSA while EN is low. From VSSA the pair's well
        charges in about 3 us after EN, far inside the wait before the first strobe.
      - ``comp`` (EN now 21 us before its first measured decision), ``comp_int4``, ``cal``.
+   * - F11
+     - int2 to int4 carry the first cut's wire-load estimates (VG 10 fF, OUT 30 fF), while the
+       drawn int1 shows about 190 fF from VG to the substrate and nearby nets, 70 fF from VG to
+       the shared top plate and 90 fF on each branch's switched node. With those loads on int2
+       to int4, ``filter`` at ss reads main_all at -0.5004 dB (at least -0.5), against
+       -0.344 dB with the estimates (``signoff sim ... filter --corner ss``, extracted int1, a
+       copy with ``tools/intgen.py``'s loads raised; not committed).
+     - blocks main_all at ss once int2 to int4 are drawn like int1
+     - Open: the settling at ss (a folded cascode that slews at its sink current, see
+       ``ota_current``) has to gain about 0.2 dB of margin, or int2 to int4 be drawn with less
+       wiring on VG than int1 (each has fewer capacitor units).
+     - Listed (``wire_load_estimates``); ``doc/failures.md``.

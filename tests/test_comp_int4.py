@@ -12,19 +12,22 @@ from post import COMP_RAMPS, best_threshold, comp_int4  # noqa: E402
 VDD = 3.3
 
 
-def run(trip_mv, lean_mv, stop=980e-6, step=20e-9):
+def run(trip_mv, lean_mv, stop=980e-6, step=20e-9, ripple_mv=0.0):
     """Columns of benches/comp_int4.sp for a comparator with a trip point and a lean away from
-    its last decision: PH1 falls at every even us, OUT - VREF follows the deck's X3 ramps."""
+    its last decision: PH1 falls at every even us, OUT - VREF follows the deck's X3 ramps. A
+    ripple raises OUT by ripple_mv for 1 us from 0.1 us after each fall, and the comparator, like the
+    preamplifier, decides on OUT averaged over the period."""
     time = np.arange(0, stop, step)
     ph1 = np.where(np.mod(time - 1e-6, 2e-6) < 1e-6, VDD, 0.0)     # high from 2k+1 to 2k+2 us
-    offset = np.interp(time, [0, 150e-6, 550e-6, 570e-6, 970e-6, 1], [-6, -6, 6, 6, -6, -6]) + 1.6
+    ramp = np.interp(time, [0, 150e-6, 550e-6, 570e-6, 970e-6, 1], [-6, -6, 6, 6, -6, -6]) + 1.6
+    offset = ramp + np.where(np.abs(np.mod(time, 2e-6) - 0.6e-6) < 0.5e-6, ripple_mv, 0.0)
     vref = np.full(time.size, VDD / 2)
     out = vref + offset * 1e-3
     cmp_ = np.zeros(time.size)
     falls = np.nonzero((ph1[:-1] > VDD / 2) & (ph1[1:] <= VDD / 2))[0] + 1
     last = False
     for k, start in enumerate(falls):
-        level = offset[start - 1] - trip_mv + (lean_mv if not last else -lean_mv)
+        level = ramp[start - 1] + ripple_mv / 2 - trip_mv + (lean_mv if not last else -lean_mv)
         last = level > 0
         end = falls[k + 1] if k + 1 < falls.size else time.size
         cmp_[start + 10:end + 10] = VDD if last else 0.0
@@ -38,6 +41,13 @@ def test_known_trip(trip):
     assert figures["trip_up_mv"] == pytest.approx(trip, abs=0.04)
     assert figures["trip_down_mv"] == pytest.approx(trip, abs=0.04)
     assert figures["disagree_up"] == 0 and figures["disagree_down"] == 0
+
+
+@pytest.mark.parametrize("ripple", [2.0, -2.0])
+def test_ripple_parts_held_and_period_trip(ripple):
+    figures = comp_int4(run(0.3, 0.0, ripple_mv=ripple))
+    assert figures["trip_period_mv"] == pytest.approx(0.3, abs=0.06)
+    assert figures["trip_mv"] == pytest.approx(0.3 - ripple / 2, abs=0.06)
 
 
 def test_alternating_decisions_still_centre_on_the_trip():

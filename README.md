@@ -91,12 +91,15 @@ comparator's decisions need these short steps too. With the 10 ns step limit alo
 moved by about 1.5 mV. `doc/attempts/whole_ip_transient.md` records the attempts.
 
 CPU time on one thread (R10): the whole IP costs about 17 CPU minutes per simulated ms at tt and
-30 to 34 at ss, against an aim of 8. A longer step limit between the guide windows stopped every
-run (attempt 9). The `response` deck (1.3 ms) takes about 25 CPU minutes at tt and `filter`
-(1.35 ms) about 25 at tt and ff and 45 at ss. A `cal` run (1.25 ms) takes about 21 CPU minutes at
-tt and 40 at ss, so its 24 mismatch runs do not fit CI and the bench stops at 3 minutes (listed).
-`pm` takes 5 to 8 minutes a corner, `comp_offset` about 10 for 30 samples, and `ota`, `trim`,
-`clock`, `shifter`, `comp` and `startup` a few minutes or less.
+30 to 34 at ss with the machine otherwise idle, against an aim of 8 (listed, `whole_ip_speed`).
+A longer step limit between the guide windows stopped every run (attempt 9), a sparser guide
+stopped at ff (attempt 10), and looser Newton tolerances gained at most 5% (attempt 11). With six
+to eight runs at once, as in CI, `response` (1.3 ms) took 39 minutes at tt, `filter` (1.35 ms)
+64 minutes at ss and `cal_ramp` (1.85 ms) 50 minutes at tt (`signoff sim ... --corner`, this
+commit's circuits). A `cal` run (1.25 ms) takes about 31 CPU minutes at tt and ff and 50 at ss
+loaded, so its 24 mismatch runs do not fit CI and the bench stops each run after 1 minute
+(listed). `comp_int4` takes about 20 minutes a corner, `pm` 5 to 8, `comp_offset` about 10 for
+30 samples, and `ota`, `trim`, `clock`, `shifter`, `comp` and `startup` a few minutes or less.
 
 The whole-IP transients stay fragile: a change to any cell moves every time step, and a run
 that completed before can stop elsewhere with "timestep too small". During this work `filter`
@@ -117,9 +120,12 @@ block takes 71958 um2, most of it the capacitor array.
 `signoff/int1.toml` judges int1 alone: DRC in the kit's deck, LVS against int1 without its
 estimated wire loads (`tools/intgen.py --drawn`), and its loop's phase margin from the extracted
 netlist by double injection (`tools/int1_pm.py`). Every whole-IP bench of
-`signoff/micro_sieve.toml` simulates the extracted int1. The drawn wiring is far above the
-estimates still carried by int2 to int4 (VG 309 fF and X1 310 fF against 10 fF and 30 fF), which
-is listed.
+`signoff/micro_sieve.toml` simulates the extracted int1. int2 to int4 still carry the first
+cut's wire-load estimates (VG 10 fF, OUT 30 fF), far below int1's drawn wiring (about 190 fF
+from VG to the substrate and nearby nets, 70 fF from VG to the shared top plate). With int1's
+figures on int2 to int4, `filter` at ss read main_all at -0.5004 dB against -0.344 dB with the
+estimates, so the filter has no margin at ss for wiring like int1's; this is listed
+(`wire_load_estimates`, `doc/failures.md`).
 
 ## Sign-off
 

@@ -14,9 +14,13 @@ The worst of each row over the crossings, and where it fell.
 | clock_current | 2.12347 uA (at most 3) | ff_slow_passives | 5 values from 1.5465 to 2.1235 | met |
 | clock_early_late | 15.472 ns (at least 5) | ff_cold temp=-40 | 10 values from 15.472 to 33.416 | met |
 | clock_nonoverlap | 30.365 ns (at least 10) | ff_cold temp=-40 | 10 values from 30.365 to 61.615 | met |
-| comp_kickback | 0.459428 mV (at most 0.5) | ff_cold | 5 values from 0.24236 to 0.45943 | met |
-| comp_resolve | 141.44 ns (at most 200) | ss_hot | 5 values from 99.55 to 141.44 | met |
+| comp_kickback | 0.409151 mV (at most 0.5) | ff_cold | 5 values from 0.19062 to 0.40915 | met |
+| comp_resolve | 141.5 ns (at most 200) | ss_hot | 5 values from 99.56 to 141.5 | met |
 | comp_trip | -0.01 mV (at least -0.5, at most 0.5) | ff_hot_low | 5 values from -0.01 to 0.01 | met |
+| offset_gain_ota1 | 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more |  | see build/signoff/crossings/spec/trim/ss_fast_passives/run.log | not measured |
+| offset_gain_ota2 | 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more |  | see build/signoff/crossings/spec/trim/ss_fast_passives/run.log | not measured |
+| offset_gain_ota3 | 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more |  | see build/signoff/crossings/spec/trim/ss_fast_passives/run.log | not measured |
+| offset_gain_ota4 | 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more |  | see build/signoff/crossings/spec/trim/ss_fast_passives/run.log | not measured |
 | ota4_gain | 78.2372 dB (at least 70) | ff_hot_low | 5 values from 78.237 to 87.308 | met |
 | ota_current | 8.81347 uA (at most 5) | ff_hot_low | 5 values from 6.546 to 8.8135, 5 outside | missed |
 | ota_flicker_noise | 1020.36 nV/rtHz (at most 1000) | ss_hot | 5 values from 670.3 to 1020.4, 1 outside | missed |
@@ -27,18 +31,24 @@ The worst of each row over the crossings, and where it fell.
 | shifter_down_high_vddd | 2.951 ns (at most 100) | ss_hot vddd=1.32 | 5 values from 2.541 to 2.951 | met |
 | shifter_up_high_vdda | 5.186 ns (at most 100) | ss_hot vdd=3.6 | 5 values from 2.564 to 5.186 | met |
 | switch_ron | 11.2875 kOhm (at most 20) | ss_hot temp=85 | 10 values from 4.1526 to 11.287 | met |
-| trim_dnl | 0.00521234 LSB (at most 0.5) | ff_slow_passives | 5 values from 0.0047315 to 0.0052123 | met |
-| trim_out_down | -14.3089 mV (at most -16.5) | ff_cold | 5 values from -22.286 to -14.309, 2 outside | missed |
-| trim_out_step | 0.96828 mV (at least 1.1, at most 1.9) | ff_cold | 5 values from 0.96828 to 1.4966, 2 outside | missed |
-| trim_out_up | 15.6962 mV (at least 17.6) | ss_fast_passives | 5 values from 15.696 to 24.107, 2 outside | missed |
+| trim_dnl | 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more |  | see build/signoff/crossings/spec/trim/ss_fast_passives/run.log | not measured |
+| trim_out_down | 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more |  | see build/signoff/crossings/spec/trim/ss_fast_passives/run.log | not measured |
+| trim_out_step | 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more |  | see build/signoff/crossings/spec/trim/ss_fast_passives/run.log | not measured |
+| trim_out_up | 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more |  | see build/signoff/crossings/spec/trim/ss_fast_passives/run.log | not measured |
 
 ## Misses and failed runs
 
 - ota_flicker_noise: missed, 1020.36 nV/rtHz (at most 1000) at ss_hot
 - ota_current: missed, 8.81347 uA (at most 5) at ff_hot_low
-- trim_out_up: missed, 15.6962 mV (at least 17.6) at ss_fast_passives
-- trim_out_down: missed, -14.3089 mV (at most -16.5) at ff_cold
-- trim_out_step: missed, 0.96828 mV (at least 1.1, at most 1.9) at ff_cold
+- trim_dnl: not measured, 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more
+- trim_out_up: not measured, 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more
+- trim_out_down: not measured, 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more
+- trim_out_step: not measured, 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more
+- offset_gain_ota1: not measured, 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more
+- offset_gain_ota2: not measured, 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more
+- offset_gain_ota3: not measured, 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more
+- offset_gain_ota4: not measured, 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more
+- trim at ss_fast_passives: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/signoff/crossings/spec/trim/ss_fast_passives/run.log
 
 ## Every figure
 
@@ -65,14 +75,14 @@ The worst of each row over the crossings, and where it fell.
 | clock | p2_on_c | 3.5839e-06 | 3.5839e-06 | 3.6276e-06 |  |  |  |  | 3.6566e-06 | 3.6034e-06 | 3.6566e-06 |  |  |  |  | 3.6277e-06 | 3.5839e-06 | 3.6277e-06 |  |  |  |  | 3.6156e-06 | 3.6156e-06 | 3.6741e-06 |  |  |  |  | 3.6742e-06 | 3.6157e-06 | 3.6742e-06 |  |  |  |  |
 | clock | p2_on_d | 3.5916e-06 | 3.5916e-06 | 3.6398e-06 |  |  |  |  | 3.6715e-06 | 3.613e-06 | 3.6715e-06 |  |  |  |  | 3.6399e-06 | 3.5917e-06 | 3.6399e-06 |  |  |  |  | 3.6273e-06 | 3.6273e-06 | 3.6921e-06 |  |  |  |  | 3.6922e-06 | 3.6274e-06 | 3.6922e-06 |  |  |  |  |
 | clock | skew_ns | 12.407 | 12.407 | 19.679 |  |  |  |  | 24.053 | 15.191 | 24.053 |  |  |  |  | 19.679 | 12.407 | 19.679 |  |  |  |  | 17.957 | 17.957 | 28.093 |  |  |  |  | 28.093 | 17.958 | 28.093 |  |  |  |  |
-| comp | i_en | -2.3465e-06 |  |  |  |  |  |  | -1.1085e-06 |  |  |  |  |  |  | -2.1296e-06 |  |  |  |  |  |  | -9.1616e-07 |  |  |  |  |  |  | -1.0924e-06 |  |  |  |  |  |  |
-| comp | i_off | 3.526e-11 |  |  |  |  |  |  | -1.0775e-10 |  |  |  |  |  |  | -2.0808e-10 |  |  |  |  |  |  | -1.8873e-10 |  |  |  |  |  |  | 3.2528e-11 |  |  |  |  |  |  |
-| comp | idd_en_ua | 2.3465 |  |  |  |  |  |  | 1.1085 |  |  |  |  |  |  | 2.1296 |  |  |  |  |  |  | 0.91616 |  |  |  |  |  |  | 1.0924 |  |  |  |  |  |  |
-| comp | idd_off_na | -0.03526 |  |  |  |  |  |  | 0.10775 |  |  |  |  |  |  | 0.20808 |  |  |  |  |  |  | 0.18873 |  |  |  |  |  |  | -0.032528 |  |  |  |  |  |  |
-| comp | kick_n | 0.00044951 |  |  |  |  |  |  | 0.00028113 |  |  |  |  |  |  | 0.00024088 |  |  |  |  |  |  | 0.00025129 |  |  |  |  |  |  | 0.0002752 |  |  |  |  |  |  |
-| comp | kick_p | 0.00045943 |  |  |  |  |  |  | 0.00028123 |  |  |  |  |  |  | 0.00024236 |  |  |  |  |  |  | 0.00025187 |  |  |  |  |  |  | 0.00027526 |  |  |  |  |  |  |
-| comp | kickback_mv | 0.45943 |  |  |  |  |  |  | 0.28123 |  |  |  |  |  |  | 0.24236 |  |  |  |  |  |  | 0.25187 |  |  |  |  |  |  | 0.27526 |  |  |  |  |  |  |
-| comp | resolve_ns | 126.61 |  |  |  |  |  |  | 99.55 |  |  |  |  |  |  | 139.18 |  |  |  |  |  |  | 129.1 |  |  |  |  |  |  | 141.44 |  |  |  |  |  |  |
+| comp | i_en | -1.9856e-06 |  |  |  |  |  |  | -1.1027e-06 |  |  |  |  |  |  | -2.1746e-06 |  |  |  |  |  |  | -8.6984e-07 |  |  |  |  |  |  | -9.3663e-07 |  |  |  |  |  |  |
+| comp | i_off | 1.9792e-11 |  |  |  |  |  |  | -1.2084e-10 |  |  |  |  |  |  | -1.9975e-10 |  |  |  |  |  |  | 5.6132e-11 |  |  |  |  |  |  | 3.0274e-11 |  |  |  |  |  |  |
+| comp | idd_en_ua | 1.9856 |  |  |  |  |  |  | 1.1027 |  |  |  |  |  |  | 2.1746 |  |  |  |  |  |  | 0.86984 |  |  |  |  |  |  | 0.93663 |  |  |  |  |  |  |
+| comp | idd_off_na | -0.019792 |  |  |  |  |  |  | 0.12084 |  |  |  |  |  |  | 0.19975 |  |  |  |  |  |  | -0.056132 |  |  |  |  |  |  | -0.030274 |  |  |  |  |  |  |
+| comp | kick_n | 0.00040915 |  |  |  |  |  |  | 0.00028107 |  |  |  |  |  |  | 0.00024104 |  |  |  |  |  |  | 0.00025121 |  |  |  |  |  |  | 0.00019061 |  |  |  |  |  |  |
+| comp | kick_p | 0.00040914 |  |  |  |  |  |  | 0.00028114 |  |  |  |  |  |  | 0.00024381 |  |  |  |  |  |  | 0.00025124 |  |  |  |  |  |  | 0.00019061 |  |  |  |  |  |  |
+| comp | kickback_mv | 0.40915 |  |  |  |  |  |  | 0.28114 |  |  |  |  |  |  | 0.24381 |  |  |  |  |  |  | 0.25124 |  |  |  |  |  |  | 0.19062 |  |  |  |  |  |  |
+| comp | resolve_ns | 126.62 |  |  |  |  |  |  | 99.56 |  |  |  |  |  |  | 139.18 |  |  |  |  |  |  | 129.09 |  |  |  |  |  |  | 141.5 |  |  |  |  |  |  |
 | comp | strobe_delay_ns | 3.26 |  |  |  |  |  |  | 5.68 |  |  |  |  |  |  | 5.33 |  |  |  |  |  |  | 4.4 |  |  |  |  |  |  | 7.4 |  |  |  |  |  |  |
 | comp | t_latch | 5.3006e-05 |  |  |  |  |  |  | 5.3008e-05 |  |  |  |  |  |  | 5.3008e-05 |  |  |  |  |  |  | 5.3007e-05 |  |  |  |  |  |  | 5.301e-05 |  |  |  |  |  |  |
 | comp | t_out | 5.3132e-05 |  |  |  |  |  |  | 5.3108e-05 |  |  |  |  |  |  | 5.3147e-05 |  |  |  |  |  |  | 5.3136e-05 |  |  |  |  |  |  | 5.3151e-05 |  |  |  |  |  |  |
@@ -82,10 +92,10 @@ The worst of each row over the crossings, and where it fell.
 | ota | beta_gbw_mhz_4 | 1.618 |  |  |  |  |  |  | 1.3537 |  |  |  |  |  |  | 1.0065 |  |  |  |  |  |  | 1.6016 |  |  |  |  |  |  | 1.0025 |  |  |  |  |  |  |
 | ota | dc_gain_db | 88.04..88.04 |  |  |  |  |  |  | 86.974..86.974 |  |  |  |  |  |  | 86.955..86.955 |  |  |  |  |  |  | 87.857..87.857 |  |  |  |  |  |  | 86.683..86.683 |  |  |  |  |  |  |
 | ota | dc_gain_db_4 | 88.003..88.003 |  |  |  |  |  |  | 86.911..86.911 |  |  |  |  |  |  | 86.97 |  |  |  |  |  |  | 87.803..87.803 |  |  |  |  |  |  | 86.671..86.671 |  |  |  |  |  |  |
-| ota | fc1 | 1.216e+06 |  |  |  |  |  |  | 1.0098e+06 |  |  |  |  |  |  | 7.5547e+05 |  |  |  |  |  |  | 1.2067e+06 |  |  |  |  |  |  | 7.54e+05 |  |  |  |  |  |  |
+| ota | fc1 | 1.216e+06 |  |  |  |  |  |  | 1.0097e+06 |  |  |  |  |  |  | 7.5547e+05 |  |  |  |  |  |  | 1.2067e+06 |  |  |  |  |  |  | 7.54e+05 |  |  |  |  |  |  |
 | ota | fc2 | 1.1201e+07 |  |  |  |  |  |  | 9.0319e+06 |  |  |  |  |  |  | 6.5046e+06 |  |  |  |  |  |  | 1.1105e+07 |  |  |  |  |  |  | 6.5622e+06 |  |  |  |  |  |  |
 | ota | fc5 | 1.618e+06 |  |  |  |  |  |  | 1.3537e+06 |  |  |  |  |  |  | 1.0064e+06 |  |  |  |  |  |  | 1.6016e+06 |  |  |  |  |  |  | 1.0025e+06 |  |  |  |  |  |  |
-| ota | fc6 | 1.1751e+07 |  |  |  |  |  |  | 9.5294e+06 |  |  |  |  |  |  | 6.6245e+06 |  |  |  |  |  |  | 1.1639e+07 |  |  |  |  |  |  | 6.6789e+06 |  |  |  |  |  |  |
+| ota | fc6 | 1.1751e+07 |  |  |  |  |  |  | 9.5295e+06 |  |  |  |  |  |  | 6.6245e+06 |  |  |  |  |  |  | 1.1639e+07 |  |  |  |  |  |  | 6.6789e+06 |  |  |  |  |  |  |
 | ota | figures not printed | 6 |  |  |  |  |  |  | 6 |  |  |  |  |  |  | 6 |  |  |  |  |  |  | 6 |  |  |  |  |  |  | 6 |  |  |  |  |  |  |
 | ota | gain_hi_db | 87.205 |  |  |  |  |  |  | 77.324 |  |  |  |  |  |  | 85.914 |  |  |  |  |  |  | 86.785 |  |  |  |  |  |  | 78.33 |  |  |  |  |  |  |
 | ota | gain_hi_db_4 | 87.308 |  |  |  |  |  |  | 78.237 |  |  |  |  |  |  | 86.111 |  |  |  |  |  |  | 86.93 |  |  |  |  |  |  | 79.228 |  |  |  |  |  |  |
@@ -99,8 +109,8 @@ The worst of each row over the crossings, and where it fell.
 | ota | pc2 | -118.42 |  |  |  |  |  |  | -119.07 |  |  |  |  |  |  | -114.52 |  |  |  |  |  |  | -118.57 |  |  |  |  |  |  | -113.91 |  |  |  |  |  |  |
 | ota | pc5 | -93.795 |  |  |  |  |  |  | -94.234 |  |  |  |  |  |  | -93.534 |  |  |  |  |  |  | -93.792 |  |  |  |  |  |  | -93.323 |  |  |  |  |  |  |
 | ota | pc6 | -116.33 |  |  |  |  |  |  | -117.44 |  |  |  |  |  |  | -112.35 |  |  |  |  |  |  | -116.36 |  |  |  |  |  |  | -111.57 |  |  |  |  |  |  |
-| ota | pm_deg | 61.584 |  |  |  |  |  |  | 60.933 |  |  |  |  |  |  | 65.479 |  |  |  |  |  |  | 61.431 |  |  |  |  |  |  | 66.091 |  |  |  |  |  |  |
-| ota | pm_hold_deg | 61.584 |  |  |  |  |  |  | 60.933 |  |  |  |  |  |  | 65.479 |  |  |  |  |  |  | 61.431 |  |  |  |  |  |  | 66.091 |  |  |  |  |  |  |
+| ota | pm_deg | 61.584 |  |  |  |  |  |  | 60.934 |  |  |  |  |  |  | 65.479 |  |  |  |  |  |  | 61.431 |  |  |  |  |  |  | 66.091 |  |  |  |  |  |  |
+| ota | pm_hold_deg | 61.584 |  |  |  |  |  |  | 60.934 |  |  |  |  |  |  | 65.479 |  |  |  |  |  |  | 61.431 |  |  |  |  |  |  | 66.091 |  |  |  |  |  |  |
 | ota | pm_int_deg | 86.772 |  |  |  |  |  |  | 86.483 |  |  |  |  |  |  | 87.038 |  |  |  |  |  |  | 86.755 |  |  |  |  |  |  | 87.178 |  |  |  |  |  |  |
 | ota | pm_int_deg_4 | 86.205 |  |  |  |  |  |  | 85.766 |  |  |  |  |  |  | 86.466 |  |  |  |  |  |  | 86.208 |  |  |  |  |  |  | 86.677 |  |  |  |  |  |  |
 | ota | swing_gain_db | 87.205 |  |  |  |  |  |  | 77.324 |  |  |  |  |  |  | 85.914 |  |  |  |  |  |  | 86.595 |  |  |  |  |  |  | 78.33 |  |  |  |  |  |  |
@@ -135,20 +145,24 @@ The worst of each row over the crossings, and where it fell.
 | startup | t_start_us |  |  |  | 0 | 0 |  |  |  |  |  | 0 | 0 |  |  |  |  |  | 0 | 0 |  |  |  |  |  | 0 | 0 |  |  |  |  |  | 0 | 0 |  |  |
 | switch | ron_kohm |  | 4.1526 | 5.4548 |  |  |  |  |  | 5.8823 | 7.249 |  |  |  |  |  | 4.1526 | 5.4548 |  |  |  |  |  | 9.6957 | 11.287 |  |  |  |  |  | 9.6957 | 11.287 |  |  |  |  |
 | switch | ron_mid_kohm |  | 3.1252 | 4.8041 |  |  |  |  |  | 4.2214 | 6.4526 |  |  |  |  |  | 3.1252 | 4.8041 |  |  |  |  |  | 6.2466 | 9.4658 |  |  |  |  |  | 6.2466 | 9.4658 |  |  |  |  |
-| trim | branch_max_ua | 1.0215 |  |  |  |  |  |  | 1.3449 |  |  |  |  |  |  | 0.99571 |  |  |  |  |  |  | 1.0256 |  |  |  |  |  |  | 1.0027 |  |  |  |  |  |  |
-| trim | branch_min_ua | 1.0212 |  |  |  |  |  |  | 1.3446 |  |  |  |  |  |  | 0.99534 |  |  |  |  |  |  | 1.0254 |  |  |  |  |  |  | 1.0025 |  |  |  |  |  |  |
-| trim | dnl_max_lsb | 0.0049921 |  |  |  |  |  |  | 0.0049803 |  |  |  |  |  |  | 0.0052123 |  |  |  |  |  |  | 0.0047315 |  |  |  |  |  |  | 0.004986 |  |  |  |  |  |  |
-| trim | halfstep_lsb | -0.50011 |  |  |  |  |  |  | -0.49981 |  |  |  |  |  |  | -0.49986 |  |  |  |  |  |  | -0.50002 |  |  |  |  |  |  | -0.5 |  |  |  |  |  |  |
-| trim | halfstep_mv | -0.19375 |  |  |  |  |  |  | -0.29929 |  |  |  |  |  |  | -0.29632 |  |  |  |  |  |  | -0.19494 |  |  |  |  |  |  | -0.29804 |  |  |  |  |  |  |
-| trim | idd_ua | 0.8596 |  |  |  |  |  |  | 1.1037 |  |  |  |  |  |  | 0.8304 |  |  |  |  |  |  | 0.86047 |  |  |  |  |  |  | 0.83439 |  |  |  |  |  |  |
-| trim | offset_code0_mv | -6.2354 |  |  |  |  |  |  | -9.607 |  |  |  |  |  |  | -9.5311 |  |  |  |  |  |  | -6.2555 |  |  |  |  |  |  | -9.5606 |  |  |  |  |  |  |
-| trim | offset_code16_mv | -0.035608 |  |  |  |  |  |  | -0.02443 |  |  |  |  |  |  | -0.044459 |  |  |  |  |  |  | -0.016773 |  |  |  |  |  |  | -0.021693 |  |  |  |  |  |  |
-| trim | offset_code31_mv | 5.7744 |  |  |  |  |  |  | 8.956 |  |  |  |  |  |  | 8.8457 |  |  |  |  |  |  | 5.83 |  |  |  |  |  |  | 8.9177 |  |  |  |  |  |  |
-| trim | out_code0_mv | 15.708 |  |  |  |  |  |  | 24.107 |  |  |  |  |  |  | 23.978 |  |  |  |  |  |  | 15.696 |  |  |  |  |  |  | 23.974 |  |  |  |  |  |  |
-| trim | out_code16_mv | 0.21243 |  |  |  |  |  |  | 0.15813 |  |  |  |  |  |  | 0.2698 |  |  |  |  |  |  | 0.10347 |  |  |  |  |  |  | 0.1353 |  |  |  |  |  |  |
-| trim | out_code31_mv | -14.309 |  |  |  |  |  |  | -22.286 |  |  |  |  |  |  | -21.948 |  |  |  |  |  |  | -14.51 |  |  |  |  |  |  | -22.205 |  |  |  |  |  |  |
-| trim | out_dnl_max_lsb | 0.0049924 |  |  |  |  |  |  | 0.0049806 |  |  |  |  |  |  | 0.0052125 |  |  |  |  |  |  | 0.0047315 |  |  |  |  |  |  | 0.0049863 |  |  |  |  |  |  |
-| trim | out_gain | 2.4994 |  |  |  |  |  |  | 2.4992 |  |  |  |  |  |  | 2.4991 |  |  |  |  |  |  | 2.4993 |  |  |  |  |  |  | 2.4991 |  |  |  |  |  |  |
-| trim | out_step_mv | 0.96828 |  |  |  |  |  |  | 1.4966 |  |  |  |  |  |  | 1.4815 |  |  |  |  |  |  | 0.97439 |  |  |  |  |  |  | 1.4896 |  |  |  |  |  |  |
-| trim | step_min_lsb | 0.99738 |  |  |  |  |  |  | 0.99731 |  |  |  |  |  |  | 0.9973 |  |  |  |  |  |  | 0.99744 |  |  |  |  |  |  | 0.99734 |  |  |  |  |  |  |
-| trim | step_mv | 0.38741 |  |  |  |  |  |  | 0.59881 |  |  |  |  |  |  | 0.5928 |  |  |  |  |  |  | 0.38986 |  |  |  |  |  |  | 0.59608 |  |  |  |  |  |  |
+| trim | branch_max_ua | 1.0696 |  |  |  |  |  |  | 1.4068 |  |  |  |  |  |  | 1.0423 |  |  |  |  |  |  |  |  |  |  |  |  |  | 1.0494 |  |  |  |  |  |  |
+| trim | branch_min_ua | 1.0692 |  |  |  |  |  |  | 1.4065 |  |  |  |  |  |  | 1.0419 |  |  |  |  |  |  |  |  |  |  |  |  |  | 1.0492 |  |  |  |  |  |  |
+| trim | dnl_max_lsb | 0.0071873 |  |  |  |  |  |  | 0.0071765 |  |  |  |  |  |  | 0.0075083 |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.0071834 |  |  |  |  |  |  |
+| trim | halfstep_lsb | -0.50015 |  |  |  |  |  |  | -0.49989 |  |  |  |  |  |  | -0.49994 |  |  |  |  |  |  |  |  |  |  |  |  |  | -0.50005 |  |  |  |  |  |  |
+| trim | halfstep_mv | -0.2327 |  |  |  |  |  |  | -0.35957 |  |  |  |  |  |  | -0.35601 |  |  |  |  |  |  |  |  |  |  |  |  |  | -0.358 |  |  |  |  |  |  |
+| trim | idd_ua | 0.95917 |  |  |  |  |  |  | 1.2318 |  |  |  |  |  |  | 0.92678 |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.93107 |  |  |  |  |  |  |
+| trim | offset_code0_mv | -7.482 |  |  |  |  |  |  | -11.536 |  |  |  |  |  |  | -11.441 |  |  |  |  |  |  |  |  |  |  |  |  |  | -11.479 |  |  |  |  |  |  |
+| trim | offset_code16_mv | -0.035745 |  |  |  |  |  |  | -0.024015 |  |  |  |  |  |  | -0.044404 |  |  |  |  |  |  |  |  |  |  |  |  |  | -0.021479 |  |  |  |  |  |  |
+| trim | offset_code31_mv | 6.9413 |  |  |  |  |  |  | 10.763 |  |  |  |  |  |  | 10.634 |  |  |  |  |  |  |  |  |  |  |  |  |  | 10.715 |  |  |  |  |  |  |
+| trim | offset_gain_ota1 | 2.499 |  |  |  |  |  |  | 2.4989 |  |  |  |  |  |  | 2.4987 |  |  |  |  |  |  |  |  |  |  |  |  |  | 2.4987 |  |  |  |  |  |  |
+| trim | offset_gain_ota2 | 1.2499 |  |  |  |  |  |  | 1.2499 |  |  |  |  |  |  | 1.2499 |  |  |  |  |  |  |  |  |  |  |  |  |  | 1.2499 |  |  |  |  |  |  |
+| trim | offset_gain_ota3 | 1.2497 |  |  |  |  |  |  | 1.2496 |  |  |  |  |  |  | 1.2495 |  |  |  |  |  |  |  |  |  |  |  |  |  | 1.2495 |  |  |  |  |  |  |
+| trim | offset_gain_ota4 | 1.0001 |  |  |  |  |  |  | 1.0002 |  |  |  |  |  |  | 1.0002 |  |  |  |  |  |  |  |  |  |  |  |  |  | 1.0002 |  |  |  |  |  |  |
+| trim | out_code0_mv | 18.824 |  |  |  |  |  |  | 28.927 |  |  |  |  |  |  | 28.751 |  |  |  |  |  |  |  |  |  |  |  |  |  | 28.769 |  |  |  |  |  |  |
+| trim | out_code16_mv | 0.21277 |  |  |  |  |  |  | 0.15709 |  |  |  |  |  |  | 0.26966 |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.13477 |  |  |  |  |  |  |
+| trim | out_code31_mv | -17.225 |  |  |  |  |  |  | -26.801 |  |  |  |  |  |  | -26.417 |  |  |  |  |  |  |  |  |  |  |  |  |  | -26.696 |  |  |  |  |  |  |
+| trim | out_dnl_max_lsb | 0.0071874 |  |  |  |  |  |  | 0.0071768 |  |  |  |  |  |  | 0.0075085 |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.0071837 |  |  |  |  |  |  |
+| trim | out_gain | 2.4994 |  |  |  |  |  |  | 2.4992 |  |  |  |  |  |  | 2.4991 |  |  |  |  |  |  |  |  |  |  |  |  |  | 2.4991 |  |  |  |  |  |  |
+| trim | out_step_mv | 1.1629 |  |  |  |  |  |  | 1.7977 |  |  |  |  |  |  | 1.7796 |  |  |  |  |  |  |  |  |  |  |  |  |  | 1.7892 |  |  |  |  |  |  |
+| trim | step_min_lsb | 0.99626 |  |  |  |  |  |  | 0.99617 |  |  |  |  |  |  | 0.99614 |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.99621 |  |  |  |  |  |  |
+| trim | step_mv | 0.46527 |  |  |  |  |  |  | 0.7193 |  |  |  |  |  |  | 0.71209 |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.71594 |  |  |  |  |  |  |

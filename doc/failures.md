@@ -257,3 +257,43 @@ corner named.
   spread to every copy.
 - Fix: one ladder pair a deck, the trim code stepped between runs, and separate supplies for
   each copy.
+
+## Comparator trip point behind int4 missed at ff
+- Symptom: `comp_int4` (the comparator behind the real int4, schematic, mismatch off) reads the
+  trip point at -1.30 mV at ff against OUT - VREF in the 200 ns before each strobe (at most
+  0.5 mV either way), while tt reads -0.48 mV and ss -0.23 mV.
+- Cause: OUT moves within each clock period as int4's phases and the converter's track and hold
+  switch. The preamplifier (6 us time constant) averages OUT over about three periods, so the
+  comparator judges OUT's mean, not the value held before the strobe. At ff that mean sits
+  1.77 mV above the held value: against OUT averaged over the period before each strobe the trip
+  point is +0.47 mV at ff, +0.40 at tt and +0.30 at ss.
+- Fix: none in the circuit yet. The calibration nulls OUT's mean, which is what `offset_after`
+  reads, so the trip against the period mean is kept as a row of its own
+  (`comp_int4_trip_period`, met at every corner); the held-value row stays and its miss at ff is
+  listed.
+
+## No margin for drawn wiring at ss
+- Symptom: with int2 to int4 loaded like the drawn int1 (VG 190 fF to the substrate and nearby
+  nets, VG to the shared top plate 70 fF, the top plate 70 fF, each branch's switched node
+  90 fF), `filter` at ss reads main_all at -0.5004 dB (at least -0.5), against -0.344 dB with
+  the first cut's estimates (`signoff sim signoff/micro_sieve.toml filter --corner ss`, extracted
+  int1, schematic elsewhere; the raised loads in a copy only).
+- Cause: the parasitic capacitance on VG lowers each loop's feedback factor, and the OTAs,
+  which slew at their sink current, settle less within a phase at ss. The charge that the top
+  plate and VG trade is small, since both sit near VREF in both phases.
+- Fix: not yet. The estimates stay and the finding is listed (`wire_load_estimates`); the ss
+  settling needs about 0.2 dB more margin before int2 to int4 are drawn.
+
+## Trim bench without an operating point at ss_fast_passives
+- Symptom: at the crossing corner ss_fast_passives (ss devices, -40 C, 3.0 V, best-case
+  resistors and capacitors) the `trim` bench's sweep stops at its second point ("Transient op
+  failed, timestep too small"), so `make crossings` has no trim figures there. It met there
+  before commit 874732f, which added the comparator's tail pull-down and the bench's offset
+  sources.
+- Cause, as far as traced: Newton from the bench's nodesets fails at the first point, gmin and
+  source stepping fail, and ngspice's transient op lands on a second solution of the DC ladder
+  with OUT at 0 V and VG2 to VG4 near 2.5 V; from there the next point fails. Raising itl1 and
+  itl2 to 1000, 100 gmin and source steps, and nodesets on the comparator's preamplifier nodes
+  or on the OTAs' folding nodes did not find the intended solution (runs on copies of the
+  crossing's deck).
+- Fix: none yet; listed in `crossing_misses`.
