@@ -202,10 +202,10 @@ Review of the first cut
      - The trim's range and step were never measured at OUT through the real ladder.
      - can hide a trim that cannot reach the offset
      - ``trim`` measures OUT at codes 0 and 31 and the mean step.
-     - ``trim_out_up``, ``trim_out_down``, ``trim_out_step`` (met at tt, ss, ff and at four
-       crossing corners with the 1/30 unit; at ss_fast_passives the bench finds no operating
-       point since commit 874732f, which added the comparator's tail pull-down and the bench's
-       offset sources; listed in ``crossing_misses``).
+     - ``trim_out_up``, ``trim_out_down``, ``trim_out_step`` (met at tt, ss, ff and at the five
+       crossing corners with the 1/30 unit and the comparator enabled by CAL as in
+       ``sieve_core``; ``signoff sim`` runs after the CI run of commit 5dd8918, whose ``trim``
+       at ss found no operating point, ``doc/failures.md``).
    * - F8
      - Smaller findings: the trim sign in a comment of ``sieve_core``; the half step held at
        0.75 mV in ``post.py``; ``offset_before`` read while about 5% of the offset still settles;

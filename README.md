@@ -49,29 +49,33 @@ OTAs' own offsets is not included).
 
 ## Results
 
-Figures from the `signoff run` of `.ci/run` on a clean clone of commit 00bf870 (the cells and
-benches of this commit), 67 minutes on 8 cores with the crossings run beside it. The models
-configuration ended SIGNOFF FAIL because the model bench stopped at tt (see below); this commit
-lists those rows. int1's own configuration ended SIGNOFF PASS. The whole-IP rows simulate the
-extracted int1 with every other block from its schematic. `signoff/pending` gives the reason for
-every open row.
+Figures from the `signoff run` of `.ci/run` on a clean clone of commit 5dd8918, 90 minutes on
+8 cores (5409 s). That run ended SIGNOFF FAIL on two benches that no pending row covered: `pm`
+at ss did not finish inside its 30 minutes with the extracted int1 (it now has 75), and `trim`
+at ss found no operating point (mended since: the comparator in the bench is enabled by CAL, as
+in `sieve_core`). The trim figures below come from `signoff sim ... trim --corner tt,ss,ff` and
+the crossing corners after that repair, and `.ci/run` has not been run again since. int1's own
+configuration ended SIGNOFF PASS. The whole-IP rows simulate the extracted int1 with every other
+block from its schematic. `signoff/pending` gives the reason for every open row.
 
 ![OUT during the supply ramp, the calibration and a 10 kHz tone at tt](doc/response_tt.png)
 
 | Row | Limit | Figure (worst corner) | View | Status |
 |---|---|---|---|---|
-| main_tt | +-0.5 dB | +0.244 dB at tt, after calibration (DONE 925 us) | whole IP, extracted int1 | met |
-| main_all | +-0.5 dB | -0.473 dB at ss (+0.248 at tt) | whole IP, extracted int1, calibration idle | met |
-| gain_5k | +-0.5 dB | -0.027 dB at ff | as main_all | met |
-| atten_40k | at least 40 dB | 45.50 dB at ss | as main_all | met |
-| idd | at most 40 uA | 35.5 uA at tt | whole IP | met |
-| offset_after, cal_done and the cal rows | 4 mV, 1000 us | not measured in CI (24 runs of 21 to 40 CPU minutes) | whole IP | open |
-| noise, model_gain | 120 uVrms, +-0.2 dB | 62.47 uVrms and +0.038 dB at ff; tt stopped in ngspice | model | open at tt |
-| pm_int1 to pm_int4 | at least 55 deg | 63.2, 80.6, 76.0, 77.0 deg at ff | double injection, schematic | met |
-| pm_int1 of signoff/int1.toml | at least 55 deg | 61.8 deg at ff | extracted int1 | met |
+| main_tt | +-0.5 dB | +0.212 dB at tt, after calibration (DONE 925 us) | whole IP, extracted int1 | met |
+| main_all | +-0.5 dB | -0.344 dB at ss (+0.216 at tt, +0.120 at ff) | whole IP, extracted int1, calibration idle | met |
+| gain_5k | +-0.5 dB | -0.026 dB at ff | as main_all | met |
+| atten_40k | at least 40 dB | 45.53 dB at ss | as main_all | met |
+| idd | at most 40 uA | 35.6 uA at tt | whole IP | met |
+| noise, model_gain | 120 uVrms, +-0.2 dB | 62.47 uVrms and +0.037 dB at ff | model | met |
+| offset_after, cal_done and the cal rows | 4 mV, 1000 us | not measured in CI (24 runs of 31 to 50 CPU minutes); outside CI two samples a corner gave at most 0.82 mV (tt), DONE 805 us, 0 wrong decisions | whole IP, extracted int1 | open |
+| cal_ramp_offset, cal_ramp_done | 4 mV, 1000 us | 0.24 mV, 806 us after BIASOK, at tt | whole IP, extracted int1, 1 ms supply ramp | met |
+| pm_int1 to pm_int4 | at least 55 deg | 62.7, 81.5, 76.0, 77.1 deg at ff (64.7 for int1 at tt); ss not finished in CI | double injection; int1 extracted | open at ss |
+| pm_int1 of signoff/int1.toml | at least 55 deg | met (SIGNOFF PASS) | extracted int1 | met |
 | comp_offset | sigma at most 0.8 mV | 0.57 to 0.62 mV over 30 samples | schematic | met |
+| comp_int4_trip | +-0.5 mV | -1.30 mV at ff (held OUT); +0.47 mV against OUT's mean (comp_int4_trip_period) | schematic | missed at ff (listed) |
 | ota_current | at most 5 uA | 6.66 uA at tt | schematic | missed (listed) |
-| trim_out_up, trim_out_down, trim_out_step | +17.6, -16.5 mV, 1.1 to 1.9 mV | +15.2, -14.0, 0.94 mV at ss | schematic | missed at ss (listed) |
+| trim_out_up, trim_out_down, trim_out_step | +17.6, -16.5 mV, 1.1 to 1.9 mV | +18.24, -16.86, 1.13 mV at ss; +18.82, -17.23, 1.163 at ff_cold | schematic | met |
 | logic_bench, logic_reset | 0 | 0, 0 | logic (Icarus), with +-3 mV comparator offsets | met |
 
 The model's estimate at ff splits into the capacitors' share and the OTAs' share as printed by
@@ -98,7 +102,7 @@ to eight runs at once, as in CI, `response` (1.3 ms) took 39 minutes at tt, `fil
 64 minutes at ss and `cal_ramp` (1.85 ms) 50 minutes at tt (`signoff sim ... --corner`, this
 commit's circuits). A `cal` run (1.25 ms) takes about 31 CPU minutes at tt and ff and 50 at ss
 loaded, so its 24 mismatch runs do not fit CI and the bench stops each run after 1 minute
-(listed). `comp_int4` takes about 20 minutes a corner, `pm` 5 to 8, `comp_offset` about 10 for
+(listed). `comp_int4` takes about 20 minutes a corner, `pm` more than 30 at ss with the machine loaded (the extracted int1 broken at three trim codes), `comp_offset` about 10 for
 30 samples, and `ota`, `trim`, `clock`, `shifter`, `comp` and `startup` a few minutes or less.
 
 The whole-IP transients stay fragile: a change to any cell moves every time step, and a run

@@ -284,16 +284,30 @@ corner named.
 - Fix: not yet. The estimates stay and the finding is listed (`wire_load_estimates`); the ss
   settling needs about 0.2 dB more margin before int2 to int4 are drawn.
 
-## Trim bench without an operating point at ss_fast_passives
-- Symptom: at the crossing corner ss_fast_passives (ss devices, -40 C, 3.0 V, best-case
-  resistors and capacitors) the `trim` bench's sweep stops at its second point ("Transient op
-  failed, timestep too small"), so `make crossings` has no trim figures there. It met there
-  before commit 874732f, which added the comparator's tail pull-down and the bench's offset
-  sources.
-- Cause, as far as traced: Newton from the bench's nodesets fails at the first point, gmin and
-  source stepping fail, and ngspice's transient op lands on a second solution of the DC ladder
-  with OUT at 0 V and VG2 to VG4 near 2.5 V; from there the next point fails. Raising itl1 and
-  itl2 to 1000, 100 gmin and source steps, and nodesets on the comparator's preamplifier nodes
-  or on the OTAs' folding nodes did not find the intended solution (runs on copies of the
-  crossing's deck).
-- Fix: none yet; listed in `crossing_misses`.
+## Trim bench without an operating point at ss
+- Symptom: the `trim` bench's sweep stopped at its second point at ss ("Transient op failed,
+  timestep too small") in the CI run of commit 5dd8918, and at the crossing corner
+  ss_fast_passives, so the trim rows had no figure there. It met at ss before commit 874732f,
+  which added the comparator's tail pull-down and the bench's offset sources.
+- Cause, as far as traced: Newton from the bench's nodesets failed at the first point, gmin and
+  source stepping failed, and ngspice's transient op landed on a second solution of the DC
+  ladder with OUT at 0 V and VG2 to VG4 near 2.5 V; from there the next point failed. Raising
+  itl1 and itl2 to 1000, 100 gmin and source steps, nodesets on the comparator's preamplifier
+  or the OTAs' folding nodes, and taking out the tail pull-down did not help; the comparator
+  disabled did.
+- Fix: the bench held the comparator enabled through both sweeps, where `sieve_core` enables it
+  with CAL only. Its EN is now the bench's CAL, so it is off for the sweep with CAL low (the
+  filtering state) and on for the sweep with CAL high. `trim` then meets at tt, ss and ff
+  (+18.24, -16.86 mV and 1.13 mV a step at ss) and at the five crossing corners (worst ff_cold,
+  +18.82, -17.23, 1.163).
+
+## Calibration runs at ff counted as failed for a co-simulation message
+- Symptom: `signoff sim ... cal --corner ff --samples 2` reports both ff runs as failed with
+  "Error: time reversal (0.00012500324->0.000125003216) in Icarus Shim VPI!" (sample 2 at
+  485 us), although each transient reached 1.25 ms and `benches/post.py cal` on its folder gives
+  every figure (DONE 805 us, 0 wrong decisions, 0.05 and 0.27 mV after trim).
+- Cause: after a rejected analog step ngspice resumed 24 ps before the time to which the logic
+  had already run; Icarus cannot step back, prints the line and waits for ngspice to catch up.
+  The logic stays 24 ps ahead, against 1 us clock phases.
+- Fix: none in the circuit; the cal rows stay pending for time in CI and the ff figures are
+  quoted with this reason (`signoff/pending`, offset_after).
