@@ -17,10 +17,10 @@ The worst of each row over the crossings, and where it fell.
 | comp_kickback | 0.409151 mV (at most 0.5) | ff_cold | 5 values from 0.19062 to 0.40915 | met |
 | comp_resolve | 141.5 ns (at most 200) | ss_hot | 5 values from 99.56 to 141.5 | met |
 | comp_trip | -0.01 mV (at least -0.5, at most 0.5) | ff_hot_low | 5 values from -0.01 to 0.01 | met |
-| offset_gain_ota1 | 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more |  | see build/signoff/crossings/spec/trim/ss_fast_passives/run.log | not measured |
-| offset_gain_ota2 | 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more |  | see build/signoff/crossings/spec/trim/ss_fast_passives/run.log | not measured |
-| offset_gain_ota3 | 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more |  | see build/signoff/crossings/spec/trim/ss_fast_passives/run.log | not measured |
-| offset_gain_ota4 | 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more |  | see build/signoff/crossings/spec/trim/ss_fast_passives/run.log | not measured |
+| offset_gain_ota1 | 2.4987 V/V (at least 2.425, at most 2.575) | ss_hot | 5 values from 2.4987 to 2.499 | met |
+| offset_gain_ota2 | 1.24993 V/V (at least 1.212, at most 1.288) | ff_hot_low | 5 values from 1.2499 to 1.2499 | met |
+| offset_gain_ota3 | 1.24952 V/V (at least 1.212, at most 1.288) | ss_hot | 5 values from 1.2495 to 1.2497 | met |
+| offset_gain_ota4 | 1.0002 V/V (at least 0.97, at most 1.03) | ss_hot | 5 values from 1.0001 to 1.0002 | met |
 | ota4_gain | 78.2372 dB (at least 70) | ff_hot_low | 5 values from 78.237 to 87.308 | met |
 | ota_current | 8.81347 uA (at most 5) | ff_hot_low | 5 values from 6.546 to 8.8135, 5 outside | missed |
 | ota_flicker_noise | 1020.36 nV/rtHz (at most 1000) | ss_hot | 5 values from 670.3 to 1020.4, 1 outside | missed |
@@ -31,24 +31,15 @@ The worst of each row over the crossings, and where it fell.
 | shifter_down_high_vddd | 2.951 ns (at most 100) | ss_hot vddd=1.32 | 5 values from 2.541 to 2.951 | met |
 | shifter_up_high_vdda | 5.186 ns (at most 100) | ss_hot vdd=3.6 | 5 values from 2.564 to 5.186 | met |
 | switch_ron | 11.2875 kOhm (at most 20) | ss_hot temp=85 | 10 values from 4.1526 to 11.287 | met |
-| trim_dnl | 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more |  | see build/signoff/crossings/spec/trim/ss_fast_passives/run.log | not measured |
-| trim_out_down | 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more |  | see build/signoff/crossings/spec/trim/ss_fast_passives/run.log | not measured |
-| trim_out_step | 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more |  | see build/signoff/crossings/spec/trim/ss_fast_passives/run.log | not measured |
-| trim_out_up | 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more |  | see build/signoff/crossings/spec/trim/ss_fast_passives/run.log | not measured |
+| trim_dnl | 0.00733991 LSB (at most 0.5) | ff_slow_passives | 5 values from 0.0068138 to 0.0073399 | met |
+| trim_out_down | -17.2254 mV (at most -16.5) | ff_cold | 5 values from -26.696 to -17.225 | met |
+| trim_out_step | 1.16287 mV (at least 1.1, at most 1.9) | ff_cold | 5 values from 1.1629 to 1.7892 | met |
+| trim_out_up | 18.8236 mV (at least 17.6) | ff_cold | 5 values from 18.824 to 28.927 | met |
 
 ## Misses and failed runs
 
 - ota_flicker_noise: missed, 1020.36 nV/rtHz (at most 1000) at ss_hot
 - ota_current: missed, 8.81347 uA (at most 5) at ff_hot_low
-- trim_dnl: not measured, 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more
-- trim_out_up: not measured, 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more
-- trim_out_down: not measured, 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more
-- trim_out_step: not measured, 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more
-- offset_gain_ota1: not measured, 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more
-- offset_gain_ota2: not measured, 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more
-- offset_gain_ota3: not measured, 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more
-- offset_gain_ota4: not measured, 1 of 5 runs gave no value: at ss_fast_passives, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more
-- trim at ss_fast_passives: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/signoff/crossings/spec/trim/ss_fast_passives/run.log
 
 ## Every figure
 
@@ -145,24 +136,24 @@ The worst of each row over the crossings, and where it fell.
 | startup | t_start_us |  |  |  | 0 | 0 |  |  |  |  |  | 0 | 0 |  |  |  |  |  | 0 | 0 |  |  |  |  |  | 0 | 0 |  |  |  |  |  | 0 | 0 |  |  |
 | switch | ron_kohm |  | 4.1526 | 5.4548 |  |  |  |  |  | 5.8823 | 7.249 |  |  |  |  |  | 4.1526 | 5.4548 |  |  |  |  |  | 9.6957 | 11.287 |  |  |  |  |  | 9.6957 | 11.287 |  |  |  |  |
 | switch | ron_mid_kohm |  | 3.1252 | 4.8041 |  |  |  |  |  | 4.2214 | 6.4526 |  |  |  |  |  | 3.1252 | 4.8041 |  |  |  |  |  | 6.2466 | 9.4658 |  |  |  |  |  | 6.2466 | 9.4658 |  |  |  |  |
-| trim | branch_max_ua | 1.0696 |  |  |  |  |  |  | 1.4068 |  |  |  |  |  |  | 1.0423 |  |  |  |  |  |  |  |  |  |  |  |  |  | 1.0494 |  |  |  |  |  |  |
-| trim | branch_min_ua | 1.0692 |  |  |  |  |  |  | 1.4065 |  |  |  |  |  |  | 1.0419 |  |  |  |  |  |  |  |  |  |  |  |  |  | 1.0492 |  |  |  |  |  |  |
-| trim | dnl_max_lsb | 0.0071873 |  |  |  |  |  |  | 0.0071765 |  |  |  |  |  |  | 0.0075083 |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.0071834 |  |  |  |  |  |  |
-| trim | halfstep_lsb | -0.50015 |  |  |  |  |  |  | -0.49989 |  |  |  |  |  |  | -0.49994 |  |  |  |  |  |  |  |  |  |  |  |  |  | -0.50005 |  |  |  |  |  |  |
-| trim | halfstep_mv | -0.2327 |  |  |  |  |  |  | -0.35957 |  |  |  |  |  |  | -0.35601 |  |  |  |  |  |  |  |  |  |  |  |  |  | -0.358 |  |  |  |  |  |  |
-| trim | idd_ua | 0.95917 |  |  |  |  |  |  | 1.2318 |  |  |  |  |  |  | 0.92678 |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.93107 |  |  |  |  |  |  |
-| trim | offset_code0_mv | -7.482 |  |  |  |  |  |  | -11.536 |  |  |  |  |  |  | -11.441 |  |  |  |  |  |  |  |  |  |  |  |  |  | -11.479 |  |  |  |  |  |  |
-| trim | offset_code16_mv | -0.035745 |  |  |  |  |  |  | -0.024015 |  |  |  |  |  |  | -0.044404 |  |  |  |  |  |  |  |  |  |  |  |  |  | -0.021479 |  |  |  |  |  |  |
-| trim | offset_code31_mv | 6.9413 |  |  |  |  |  |  | 10.763 |  |  |  |  |  |  | 10.634 |  |  |  |  |  |  |  |  |  |  |  |  |  | 10.715 |  |  |  |  |  |  |
-| trim | offset_gain_ota1 | 2.499 |  |  |  |  |  |  | 2.4989 |  |  |  |  |  |  | 2.4987 |  |  |  |  |  |  |  |  |  |  |  |  |  | 2.4987 |  |  |  |  |  |  |
-| trim | offset_gain_ota2 | 1.2499 |  |  |  |  |  |  | 1.2499 |  |  |  |  |  |  | 1.2499 |  |  |  |  |  |  |  |  |  |  |  |  |  | 1.2499 |  |  |  |  |  |  |
-| trim | offset_gain_ota3 | 1.2497 |  |  |  |  |  |  | 1.2496 |  |  |  |  |  |  | 1.2495 |  |  |  |  |  |  |  |  |  |  |  |  |  | 1.2495 |  |  |  |  |  |  |
-| trim | offset_gain_ota4 | 1.0001 |  |  |  |  |  |  | 1.0002 |  |  |  |  |  |  | 1.0002 |  |  |  |  |  |  |  |  |  |  |  |  |  | 1.0002 |  |  |  |  |  |  |
-| trim | out_code0_mv | 18.824 |  |  |  |  |  |  | 28.927 |  |  |  |  |  |  | 28.751 |  |  |  |  |  |  |  |  |  |  |  |  |  | 28.769 |  |  |  |  |  |  |
-| trim | out_code16_mv | 0.21277 |  |  |  |  |  |  | 0.15709 |  |  |  |  |  |  | 0.26966 |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.13477 |  |  |  |  |  |  |
-| trim | out_code31_mv | -17.225 |  |  |  |  |  |  | -26.801 |  |  |  |  |  |  | -26.417 |  |  |  |  |  |  |  |  |  |  |  |  |  | -26.696 |  |  |  |  |  |  |
-| trim | out_dnl_max_lsb | 0.0071874 |  |  |  |  |  |  | 0.0071768 |  |  |  |  |  |  | 0.0075085 |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.0071837 |  |  |  |  |  |  |
-| trim | out_gain | 2.4994 |  |  |  |  |  |  | 2.4992 |  |  |  |  |  |  | 2.4991 |  |  |  |  |  |  |  |  |  |  |  |  |  | 2.4991 |  |  |  |  |  |  |
-| trim | out_step_mv | 1.1629 |  |  |  |  |  |  | 1.7977 |  |  |  |  |  |  | 1.7796 |  |  |  |  |  |  |  |  |  |  |  |  |  | 1.7892 |  |  |  |  |  |  |
-| trim | step_min_lsb | 0.99626 |  |  |  |  |  |  | 0.99617 |  |  |  |  |  |  | 0.99614 |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.99621 |  |  |  |  |  |  |
-| trim | step_mv | 0.46527 |  |  |  |  |  |  | 0.7193 |  |  |  |  |  |  | 0.71209 |  |  |  |  |  |  |  |  |  |  |  |  |  | 0.71594 |  |  |  |  |  |  |
+| trim | branch_max_ua | 1.0696 |  |  |  |  |  |  | 1.4068 |  |  |  |  |  |  | 1.0423 |  |  |  |  |  |  | 1.0737 |  |  |  |  |  |  | 1.0494 |  |  |  |  |  |  |
+| trim | branch_min_ua | 1.0692 |  |  |  |  |  |  | 1.4065 |  |  |  |  |  |  | 1.0419 |  |  |  |  |  |  | 1.0735 |  |  |  |  |  |  | 1.0492 |  |  |  |  |  |  |
+| trim | dnl_max_lsb | 0.0071872 |  |  |  |  |  |  | 0.007198 |  |  |  |  |  |  | 0.0073399 |  |  |  |  |  |  | 0.0068138 |  |  |  |  |  |  | 0.0071833 |  |  |  |  |  |  |
+| trim | halfstep_lsb | -0.50015 |  |  |  |  |  |  | -0.49978 |  |  |  |  |  |  | -0.49976 |  |  |  |  |  |  | -0.50006 |  |  |  |  |  |  | -0.50005 |  |  |  |  |  |  |
+| trim | halfstep_mv | -0.2327 |  |  |  |  |  |  | -0.35949 |  |  |  |  |  |  | -0.35587 |  |  |  |  |  |  | -0.2341 |  |  |  |  |  |  | -0.358 |  |  |  |  |  |  |
+| trim | idd_ua | 0.95917 |  |  |  |  |  |  | 1.2318 |  |  |  |  |  |  | 0.92678 |  |  |  |  |  |  | 0.9599 |  |  |  |  |  |  | 0.93107 |  |  |  |  |  |  |
+| trim | offset_code0_mv | -7.482 |  |  |  |  |  |  | -11.536 |  |  |  |  |  |  | -11.441 |  |  |  |  |  |  | -7.5087 |  |  |  |  |  |  | -11.479 |  |  |  |  |  |  |
+| trim | offset_code16_mv | -0.035745 |  |  |  |  |  |  | -0.024127 |  |  |  |  |  |  | -0.044579 |  |  |  |  |  |  | -0.016673 |  |  |  |  |  |  | -0.021479 |  |  |  |  |  |  |
+| trim | offset_code31_mv | 6.9413 |  |  |  |  |  |  | 10.762 |  |  |  |  |  |  | 10.634 |  |  |  |  |  |  | 7.0037 |  |  |  |  |  |  | 10.715 |  |  |  |  |  |  |
+| trim | offset_gain_ota1 | 2.499 |  |  |  |  |  |  | 2.4989 |  |  |  |  |  |  | 2.4987 |  |  |  |  |  |  | 2.499 |  |  |  |  |  |  | 2.4987 |  |  |  |  |  |  |
+| trim | offset_gain_ota2 | 1.2499 |  |  |  |  |  |  | 1.2499 |  |  |  |  |  |  | 1.2499 |  |  |  |  |  |  | 1.2499 |  |  |  |  |  |  | 1.2499 |  |  |  |  |  |  |
+| trim | offset_gain_ota3 | 1.2497 |  |  |  |  |  |  | 1.2496 |  |  |  |  |  |  | 1.2495 |  |  |  |  |  |  | 1.2496 |  |  |  |  |  |  | 1.2495 |  |  |  |  |  |  |
+| trim | offset_gain_ota4 | 1.0001 |  |  |  |  |  |  | 1.0002 |  |  |  |  |  |  | 1.0002 |  |  |  |  |  |  | 1.0001 |  |  |  |  |  |  | 1.0002 |  |  |  |  |  |  |
+| trim | out_code0_mv | 18.824 |  |  |  |  |  |  | 28.927 |  |  |  |  |  |  | 28.751 |  |  |  |  |  |  | 18.828 |  |  |  |  |  |  | 28.769 |  |  |  |  |  |  |
+| trim | out_code16_mv | 0.21277 |  |  |  |  |  |  | 2.0959 |  |  |  |  |  |  | 2.5964 |  |  |  |  |  |  | 0.10322 |  |  |  |  |  |  | 0.13477 |  |  |  |  |  |  |
+| trim | out_code31_mv | -17.225 |  |  |  |  |  |  | -24.865 |  |  |  |  |  |  | -24.093 |  |  |  |  |  |  | -17.443 |  |  |  |  |  |  | -26.696 |  |  |  |  |  |  |
+| trim | out_dnl_max_lsb | 0.0071874 |  |  |  |  |  |  | 1.0753 |  |  |  |  |  |  | 1.3147 |  |  |  |  |  |  | 0.0068138 |  |  |  |  |  |  | 0.0071835 |  |  |  |  |  |  |
+| trim | out_gain | 2.4994 |  |  |  |  |  |  | 2.4124 |  |  |  |  |  |  | 2.3939 |  |  |  |  |  |  | 2.4993 |  |  |  |  |  |  | 2.4991 |  |  |  |  |  |  |
+| trim | out_step_mv | 1.1629 |  |  |  |  |  |  | 1.7352 |  |  |  |  |  |  | 1.7046 |  |  |  |  |  |  | 1.1701 |  |  |  |  |  |  | 1.7892 |  |  |  |  |  |  |
+| trim | step_min_lsb | 0.99626 |  |  |  |  |  |  | 0.99608 |  |  |  |  |  |  | 0.99604 |  |  |  |  |  |  | 0.99636 |  |  |  |  |  |  | 0.99621 |  |  |  |  |  |  |
+| trim | step_mv | 0.46527 |  |  |  |  |  |  | 0.71929 |  |  |  |  |  |  | 0.71209 |  |  |  |  |  |  | 0.46814 |  |  |  |  |  |  | 0.71594 |  |  |  |  |  |  |
