@@ -51,7 +51,8 @@ OTAs' own offsets is not included).
 
 Figures from the `signoff run` of `.ci/run` on a clean clone of commit 5dd8918, 90 minutes on
 8 cores (5409 s). That run ended SIGNOFF FAIL on two benches that no pending row covered: `pm`
-at ss did not finish inside its 30 minutes with the extracted int1 (it now has 75), and `trim`
+at ss did not finish inside its 30 minutes with the extracted int1 (it now has 60, not yet
+run to its end), and `trim`
 at ss found no operating point (mended since: the comparator in the bench is enabled by CAL, as
 in `sieve_core`). The trim figures below come from `signoff sim ... trim --corner tt,ss,ff` and
 the crossing corners after that repair, and `.ci/run` has not been run again since. int1's own
