@@ -15,8 +15,8 @@ VDD = 3.3
 def run(trip_mv, lean_mv, stop=980e-6, step=20e-9, ripple_mv=0.0):
     """Columns of benches/comp_int4.sp for a comparator with a trip point and a lean away from
     its last decision: PH1 falls at every even us, OUT - VREF follows the deck's X3 ramps. A
-    ripple raises OUT by ripple_mv for 1 us from 0.1 us after each fall, and the comparator, like the
-    preamplifier, decides on OUT averaged over the period."""
+    ripple raises OUT by ripple_mv for 1 us from 0.1 us after each fall, and the comparator,
+    like the preamplifier, decides on OUT averaged over the period."""
     time = np.arange(0, stop, step)
     ph1 = np.where(np.mod(time - 1e-6, 2e-6) < 1e-6, VDD, 0.0)     # high from 2k+1 to 2k+2 us
     ramp = np.interp(time, [0, 150e-6, 550e-6, 570e-6, 970e-6, 1], [-6, -6, 6, 6, -6, -6]) + 1.6

@@ -311,3 +311,12 @@ corner named.
   The logic stays 24 ps ahead, against 1 us clock phases.
 - Fix: none in the circuit; the cal rows stay pending for time in CI and the ff figures are
   quoted with this reason (`signoff/pending`, offset_after).
+
+## Phase-margin bench past its time at ss
+- Symptom: in the CI run of commit 5dd8918 `pm` at ss had not finished after 30 minutes, and a
+  `signoff sim` run with the machine nearly idle had not finished after 25 (the code-0 current
+  runs and int4 at code 31 were still missing).
+- Cause: with the extracted int1 in the deck every operating point at ss goes through gmin
+  stepping; with the schematic int1 a corner took 5 to 8 minutes.
+- Fix: 60 minutes for the bench; not yet run to its end, so pm_int1 to pm_int4 are listed as
+  not measured at ss.
