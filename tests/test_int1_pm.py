@@ -138,6 +138,15 @@ def test_probe_moves_only_the_pair_gates():
     assert devices["C0"][1] == "vg"
 
 
+def test_probe_moves_a_merged_half_whole():
+    text, moved = probe_netlist((CASES / "int1_extracted_merged.spice").read_text())
+    devices = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith(("X", "C"))}
+    assert moved == 1
+    assert devices["X22"][1:4] == ["xota_tail", "PROBE", "FOLDB"] and "m=22" in devices["X22"]
+    assert devices["X0"][2] == "VREF" and "m=22" in devices["X0"] and "ps=2.068e-05" in devices["X0"]
+    assert devices["X43"][3] == "vg" and devices["X5"][1] == "vg" and devices["Cw0"][2] == "vg"
+
+
 def test_probe_refuses_a_stray_gate():
     with pytest.raises(MeasureError):
         probe_netlist((CASES / "int1_extracted_stray_gate.spice").read_text())
