@@ -18,7 +18,20 @@ vstb stbsrc 0 pulse(0 {vdd} 1u 5n 5n 995n 2u)
 rstb stbsrc strobe 1k
 ven en 0 {vdd}
 coutp outp 0 10f
-.ic v(xc.q)=0 v(xc.qb)={vdd}
+
+* STATED STATE
+* From ngspice's zero start Newton failed on the preamplifier's outputs and tail in most trials,
+* and the transient fallback that some trials at ss then took dropped the .ic and set the latch.
+* The nodesets give every node its level with the latch in reset. TS, between the open tail
+* switch and the latch's current source, has no DC level of its own, so it starts at VDDA as an
+* evaluation leaves it.
+.nodeset v(vbn)=0.8 v(iref)=0.8 v(dac)=0.8 v(vbnc)=1.31 v(vbp)={vdd-0.92} v(vbpc)={vdd-1.77}
+.nodeset v(xb.src)=0.1 v(xb.low)=0.047 v(xb.short)=0.18 v(xb.stack)=1.44 v(xb.top)={vdd-0.036}
+.nodeset v(xb.nor1)={vdd} v(biasok)={vdd}
+.nodeset v(xc.tail)=2.33 v(xc.sw)={vdd} v(xc.dm)=1.07 v(xc.dp)=1.07
+.nodeset v(xc.enb)=0 v(xc.ckb)={vdd} v(xc.ng)=0 v(xc.ls)=0 v(xc.x1)=0 v(xc.x2)=0
+.nodeset v(xc.oa)=0 v(xc.ob)=0 v(xc.sa)={vdd} v(xc.sb)={vdd} v(xc.outb)={vdd}
+.ic v(xc.q)=0 v(xc.qb)={vdd} v(xc.ts)={vdd}
 
 * The trip point is a mV-level figure, so Newton must stop well inside the 20 uV search step.
 .option reltol=1e-4 abstol=1e-11

@@ -16,6 +16,17 @@ integrator loop phase margins by double injection, both phases, trim codes 0, 16
 vdd vdda 0 {vdd}
 vhi hi 0 {vdd}
 
+* DC LEVELS OF THE LADDER
+* Fitted to converged operating points at tt, ss and ff. celsius is set by benches/pm_bench.py.
+.param level_vbn = {0.794 - 0.82m*(celsius - 27)}
+.param level_vbp = {vdd - 0.916 + 0.87m*(celsius - 27)}
+.param level_vbpc = {vdd - 1.737 - 1.88m*(celsius - 27)}
+.param level_fold = {0.58 + 1.2m*(celsius - 27)}
+.param level_sink = {0.057 + 0.18m*(celsius - 27)}
+.param level_tail = {vdd/2 + 0.57 - 2.1m*(celsius - 27)}
+.param level_mirror = {vdd - 1.0 + 0.5m*(celsius - 27)}
+.param level_cascode = {vdd - 0.79 - 2.5m*(celsius - 27)}
+
 .subckt ladder IN VREF OUT PH1 PH1B PH2 PH2B HI VDDA C4 C3 C2 C1 C0
 xbias VBP VBPC VBNC VBN IREF BIASOK VDDA 0 bias_cgm
 xdac IREF C4 C3 C2 C1 C0 0 FOLDB FOLDA VDDA 0 trim_dac
@@ -37,6 +48,54 @@ rdc3 X3 VG3 1g
 rdc4 OUT VG4 1g
 * The comparator is enabled with its latch in reset, as while calibrating, so its tail draws on VBP.
 xcomp OUT VREF 0 HI CMPA VBP VBN VDDA 0 comp
+
+* STATED STATE
+* ngspice starts every operating point from zero, and the kit's PSP103 has no Newton limiting:
+* the op of two ladders failed at ss through gmin and source stepping to the transient fallback.
+* From these nodesets each op converges directly. Each level must hold within tens of mV, so the
+* DAC's unit gate has its temperature term (0.1 V off failed at ss), and the inverters that the
+* code drives are left free. The comparator's set-reset latch has no set input while the latch
+* is in reset and settled at its metastable point in some corners, so Q is given low. Its tail
+* switch node (TS) floats between two off devices and is left free.
+.nodeset v(vg1)={vdd/2} v(vg2)={vdd/2} v(vg3)={vdd/2} v(vg4)={vdd/2}
+.nodeset v(x1)={vdd/2} v(x2)={vdd/2} v(x3)={vdd/2} v(out)={vdd/2}
+.nodeset v(xi1.plate)={vdd/2} v(xi1.inm)={vdd/2} v(xi1.l_in)={vdd/2}
+.nodeset v(xi1.l_x1)={vdd/2} v(xi1.l_x2)={vdd/2}
+.nodeset v(xi2.plate)={vdd/2} v(xi2.l_x1)={vdd/2} v(xi2.l_x3)={vdd/2}
+.nodeset v(xi3.plate)={vdd/2} v(xi3.l_x2)={vdd/2} v(xi3.l_x4)={vdd/2}
+.nodeset v(xi4.plate)={vdd/2} v(xi4.l_x3)={vdd/2} v(xi4.l_x4)={vdd/2}
+
+* bias
+.nodeset v(vbn)={level_vbn} v(iref)={level_vbn} v(vbnc)=1.31 v(vbp)={level_vbp} v(vbpc)={level_vbpc}
+.nodeset v(xbias.src)={0.106 + 0.33m*(celsius - 27)} v(xbias.low)=0.047 v(xbias.short)=0.18
+.nodeset v(xbias.stack)={1.45 + 1.0m*(celsius - 27)} v(xbias.top)={vdd - 0.036}
+.nodeset v(xbias.nor1)={vdd} v(biasok)={vdd}
+
+* trim DAC
+.nodeset v(xdac.ng)={0.537 - 1.62m*(celsius - 27)} v(xdac.pg)={vdd - 0.784 + 1.32m*(celsius - 27)}
+.nodeset v(xdac.h0)={0.06 + 0.18m*(celsius - 27)} v(xdac.dh)=0
+.nodeset v(xdac.d0)={level_fold} v(xdac.d1)={level_fold} v(xdac.d2)={level_fold}
+.nodeset v(xdac.d3)={level_fold} v(xdac.d4)={level_fold}
+
+* OTAs, int1's internal nets as its layout names them
+.nodeset v(folda)={level_fold} v(foldb)={level_fold}
+.nodeset v(xi1.xota_tail)={level_tail} v(xi1.xota_sa)={level_sink} v(xi1.xota_sb)={level_sink}
+.nodeset v(xi1.xota_xa)={level_mirror} v(xi1.xota_pa)={level_cascode} v(xi1.xota_pb)={level_cascode}
+.nodeset v(xi2.fa)={level_fold} v(xi2.fb)={level_fold}
+.nodeset v(xi2.xota.tail)={level_tail} v(xi2.xota.sa)={level_sink} v(xi2.xota.sb)={level_sink}
+.nodeset v(xi2.xota.xa)={level_mirror} v(xi2.xota.pa)={level_cascode} v(xi2.xota.pb)={level_cascode}
+.nodeset v(xi3.fa)={level_fold} v(xi3.fb)={level_fold}
+.nodeset v(xi3.xota.tail)={level_tail} v(xi3.xota.sa)={level_sink} v(xi3.xota.sb)={level_sink}
+.nodeset v(xi3.xota.xa)={level_mirror} v(xi3.xota.pa)={level_cascode} v(xi3.xota.pb)={level_cascode}
+.nodeset v(xi4.fa)={level_fold} v(xi4.fb)={level_fold}
+.nodeset v(xi4.xota.tail)={level_tail} v(xi4.xota.sa)={level_sink} v(xi4.xota.sb)={level_sink}
+.nodeset v(xi4.xota.xa)={level_mirror} v(xi4.xota.pa)={level_cascode} v(xi4.xota.pb)={level_cascode}
+
+* comparator
+.nodeset v(xcomp.q)=0 v(xcomp.qb)={vdd} v(xcomp.outb)={vdd}
+.nodeset v(xcomp.tail)={vdd/2 + 0.68 - 1.8m*(celsius - 27)} v(xcomp.dm)=1.08 v(xcomp.dp)=1.08
+.nodeset v(xcomp.sw)={vdd} v(xcomp.enb)=0 v(xcomp.ckb)={vdd} v(xcomp.ng)=0 v(xcomp.ls)=0
+.nodeset v(xcomp.x1)=0 v(xcomp.x2)=0 v(xcomp.oa)=0 v(xcomp.ob)=0 v(xcomp.sa)={vdd} v(xcomp.sb)={vdd}
 .ends
 
 * CODE
@@ -71,9 +130,11 @@ set wr_singlescale
 set wr_vecnames
 foreach code 0 16 31
   alter vcode dc = $code
+  echo "pm step: operating point at code $code"
   op
   foreach k 1 2 3 4
     * voltage injection
+    echo "pm step: int$k voltage injection at code $code"
     alter @v.xa.vinj{$k}[acmag] = 1
     alter @v.xb.vinj{$k}[acmag] = 1
     ac dec 20 10k 200meg
@@ -87,6 +148,7 @@ foreach code 0 16 31
     destroy
 
     * current injection
+    echo "pm step: int$k current injection at code $code"
     alter @v.xa.vinj{$k}[acmag] = 0
     alter @v.xb.vinj{$k}[acmag] = 0
     alter @i.xa.iinj{$k}[acmag] = 1

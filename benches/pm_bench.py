@@ -2,18 +2,26 @@
 """Phase margins of the four integrator loops by double injection (benches/pm.sp), with int1
 from the netlist that signoff hands over: in the models configuration that is int1's extracted
 layout. Run by signoff as a command bench; benches/post.py reads the runs."""
+import re
+import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from measure import MeasureError  # noqa: E402
-from model_bench import BenchError, environment, run_deck, spiceinit  # noqa: E402
+from model_bench import BenchError, environment, expand, run_deck, spiceinit  # noqa: E402
 from post import pm  # noqa: E402
 
 SUMMING = "vg"              # int1's summing node, as named in its layout and schematic
 BREAK = "PROBE"
 PAIR_DRAIN = "foldb"        # the inverting half of OTA1's input pair drains here
+STEP = "pm step: "          # benches/pm.sp names each analysis before it starts
+# ngspice's messages for an operating point that did not converge from the deck's nodesets,
+# or for a nodeset that names no net. After a failed op ngspice goes on with the next command.
+OFF_STATE = re.compile(r"^(note|warning): .*(gmin|source) stepping|^note: transient op|^error|"
+                       r"dc solution failed|timestep too small|singular matrix|"
+                       r"nodeset on non-existent", re.I)
 
 
 def logical_lines(text):
@@ -60,19 +68,58 @@ def probe_netlist(text):
     return "\n".join(out) + "\n", moved
 
 
-def run_with_probe(deck):
-    """Cut int1_probe.spice from signoff's netlist into the run folder and run benches/DECK.sp
-    there; returns the folder and the count of gates moved onto the probe."""
+def write_probe():
+    """Cut int1_probe.spice from signoff's netlist into the run folder; returns the folder and
+    the count of gates moved onto the probe."""
     folder = Path(environment("SIGNOFF_DIR"))
     spiceinit(folder)
     text, moved = probe_netlist(Path(environment("SIGNOFF_NETLIST")).read_text())
     (folder / "int1_probe.spice").write_text(text)
+    return folder, moved
+
+
+def run_with_probe(deck):
+    """Run benches/DECK.sp beside int1_probe.spice; returns the folder and the gates moved."""
+    folder, moved = write_probe()
     run_deck(folder, deck, (ROOT / f"benches/{deck}.sp").read_text())
     return folder, moved
 
 
+def run_from_stated_state(folder, source):
+    """Run the deck SOURCE, whose every operating point must converge directly from its nodesets.
+
+    The run is stopped at the first fallback, and the error names the analysis that the deck
+    announced last."""
+    name = Path(source).stem
+    title, _, rest = expand(folder, Path(source).read_text()).partition("\n")
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"{title}\n.include {environment('SIGNOFF_HEADER')}\n"
+                    f".include {environment('SIGNOFF_NETLIST')}\n"
+                    f".param celsius={float(environment('SIGNOFF_TEMP')):g}\n{rest}")
+    log = folder / f"{name}.log"
+    step, trouble = "loading the deck", None
+    # stdbuf keeps the deck's step lines in order with ngspice's notes on stderr
+    with open(log, "w") as handle, subprocess.Popen(
+            ["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, text=True,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT) as run:
+        for line in run.stdout:
+            handle.write(line)
+            if line.startswith(STEP):
+                step = line[len(STEP):].strip()
+            elif OFF_STATE.search(line.strip()):
+                trouble = line.strip()
+                run.kill()
+                break
+    if trouble:
+        raise BenchError(f"{step}: the operating point did not converge from the deck's nodesets "
+                         f"({trouble}); see {log}")
+    if run.returncode != 0:
+        raise BenchError(f"ngspice failed on {name} at {step} (see {log})")
+
+
 def main():
-    folder, moved = run_with_probe("pm")
+    folder, moved = write_probe()
+    run_from_stated_state(folder, ROOT / "benches/pm.sp")
     print(f"int1_probe_gates = {moved}")
     for name, value in pm(folder).items():
         print(f"{name} = {value:.6g}")
