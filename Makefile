@@ -14,11 +14,13 @@ INTEGRATORS := $(foreach k,1 2 3 4,spice/int$(k).spice)
 PROBES := $(foreach k,2 3 4,build/pm/int$(k)_probe.spice)
 RTL := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 
-.PHONY: all setup cells netlists integrators rtl layout budget test pytest signoff main crossings clean
+.PHONY: all setup cells netlists integrators rtl layout int1-merge-check budget test pytest signoff main crossings clean
 .DELETE_ON_ERROR:
 .SECONDARY: $(SCHEMATICS) $(SCHEMATICS:.sch=.sym)
 
-all: netlists integrators $(PROBES) rtl layout benches/time_steps.inc
+STEP_GUIDES := $(foreach kind,tone strobe both,benches/time_steps_$(kind).inc)
+
+all: netlists integrators $(PROBES) rtl layout $(STEP_GUIDES)
 
 # PYTHON PACKAGES
 setup: build/setup.stamp
@@ -34,8 +36,8 @@ cells: $(SCHEMATICS)
 cells/trim_dac.cir: tools/dacgen.py
 	$(PYTHON) tools/dacgen.py >$@
 
-benches/time_steps.inc: tools/stepgen.py
-	$(PYTHON) tools/stepgen.py >$@
+benches/time_steps_%.inc: tools/stepgen.py
+	$(PYTHON) tools/stepgen.py $* >$@
 
 xschem/%.sch xschem/%.sym: cells/%.cir tools/schgen.py
 	$(PYTHON) tools/schgen.py $< xschem
@@ -97,7 +99,7 @@ main: setup all
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-layout: build/layout/int1.gds build/layout/int1_drawn.spice
+layout: build/layout/int1.gds build/layout/int1_drawn.spice build/layout/int1_extracted.spice
 
 # Magic reads commands from stdin after a script error, so stdin is closed and the GDS checked.
 build/layout/int1.gds: layout/int1.tcl cells/ota_fc.cir cells/sw_tg.cir spice/int1.spice
@@ -108,6 +110,21 @@ build/layout/int1.gds: layout/int1.tcl cells/ota_fc.cir cells/sw_tg.cir spice/in
 
 build/layout/int1_drawn.spice: tools/intgen.py $(MODEL) cells/ota_fc.cir cells/sw_tg.cir
 	$(PYTHON) tools/intgen.py --drawn build/layout
+
+# The project's own extraction: capacitance only, as signoff's, with parallel fingers merged and
+# the shorted dummies left out.
+build/layout/int1_extracted.spice: build/layout/int1.gds build/layout/int1_drawn.spice layout/int1_extract.tcl tools/int1_extract.py
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1_extract.tcl >build/layout/int1_extract.log 2>&1 </dev/null \
+	    || { echo "magic failed to extract int1 (see build/layout/int1_extract.log)"; exit 1; }
+	$(PYTHON) tools/int1_extract.py build/layout/extract/int1_fingers.spice build/layout/extract/int1_merged.spice \
+	    build/layout/int1_drawn.spice $@
+
+# Merged fingers against signoff's own extraction, outside CI: about two minutes on three cores
+int1-merge-check: layout
+	@mkdir -p build/int1_merge
+	$(PYTHON) tools/int1_merge_check.py >build/int1_merge/report.md
+	@cat build/int1_merge/report.md
 
 doc/int1_layout.png: build/layout/int1.gds tools/layout_png.py
 	$(KLAYOUT_PYTHON) tools/layout_png.py build/layout/int1.gds $@

@@ -1,5 +1,6 @@
 whole IP: power-up calibration with EN high through a 1 ms supply ramp
 .include benches/whole_ip.inc
+.include benches/time_steps_strobe.inc
 
 * The supplies and the reference take 1 ms to rise, and EN is tied high from the start, so the
 * logic leaves reset only when its supply and BIASOK allow, and calibrates while nothing settles
@@ -16,7 +17,7 @@ rin ins in 10k
 
 .control
 save out vref done en xdut.biasok
-tran 0.1u 1.85m 0 10n
+tran 0.1u 1.62m 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata cal_ramp.data v(out) v(vref) v(done) v(en) v(xdut.biasok)

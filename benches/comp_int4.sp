@@ -8,10 +8,10 @@ comp behind the real int4: trip point against OUT at the strobe, VREF through 1 
 * and crosses the trip point on the way up and on the way down. benches/post.py reads the
 * decisions against OUT - VREF at each strobe.
 
-* Trapezoidal integration, a 10 ns step cap and the step guide after each CLK edge, as in the
-* whole-IP decks: the comparator regenerates at every strobe.
-.option method=trap
-.include benches/time_steps.inc
+* Trapezoidal integration, KLU, a 10 ns step cap and the strobe guide after each CLK edge, as in
+* the whole-IP decks where the comparator strobes.
+.option method=trap klu
+.include benches/time_steps_strobe.inc
 
 * SUPPLY, REFERENCE, BIAS, 20 us ramp
 vdda vdda 0 pwl(0 0 20u {vdd})

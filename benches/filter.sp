@@ -1,5 +1,6 @@
 whole IP filtering with the calibration idle: 10, 5 and 40 kHz tones at 1 Vpp in turn
 .include benches/whole_ip.inc
+.include benches/time_steps_tone.inc
 
 * EN stays low: the logic holds the mid code, the comparator never strobes and the input mux
 * passes IN.

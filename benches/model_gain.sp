@@ -1,5 +1,6 @@
 whole IP: a 5 kHz tone at 1 Vpp through the filter, for the model's comparison
 .include benches/whole_ip.inc
+.include benches/time_steps_tone.inc
 
 * EN stays low: the logic holds the mid code and the input mux passes IN, so the gain needs no
 * calibration run.

@@ -14,10 +14,10 @@ from measure import (MeasureError, column, crossings, first_crossing, mean_betwe
 IDEAL_5K_DB = 20 * math.log10(1 / math.sqrt(1 + 0.5 ** 8))
 IDEAL_10K_DB = 20 * math.log10(1 / math.sqrt(2))
 CLOCK = 2e-6
-DECISIONS = (64, 164, 250, 320, 384)   # cycles from the end of INT_RESET to each bit's decision, MSB first
+DECISIONS = (80, 144, 208, 272, 336)   # cycles from the end of INT_RESET to each bit's decision, MSB first
 
 # tone schedules: frequency, start and stop of the measured window
-RESPONSE_TONE = (10e3, 1.2e-3, 1.3e-3)                                   # benches/response.sp
+RESPONSE_TONE = (10e3, 1.1e-3, 1.2e-3)                                   # benches/response.sp
 FILTER_TONES = {"10k": (10e3, 0.35e-3, 0.55e-3), "5k": (5e3, 0.75e-3, 0.95e-3),
                 "40k": (40e3, 1.25e-3, 1.35e-3)}                        # benches/filter.sp
 DECISION_MARGIN_MV = 1.0
@@ -25,7 +25,9 @@ TRIP_LIMIT_MV = 3.0     # the comparator's own trip point, within about four sig
 STEADY_STROBES = 15
 STEADY_MV = 0.5
 SETTLE_SPAN = 300e-9   # OUT's change over the last 300 ns of PH1 bounds its settling error at the strobe
-HANDBACK_AFTER = (1.23e-3, 1.25e-3)   # benches/cal.sp steps IN at 990 us and stops at 1.25 ms
+RESIDUAL_AFTER_DONE = (40e-6, 60e-6)
+HANDBACK_AFTER_STEP = (200e-6, 220e-6)   # about five envelopes of the slowest pole pair
+HANDBACK_STEP_MV = 10.0                    # IN's rise that marks the step
 LADDER_DC_GAIN = 1.0
 SETTLING = 250e-6      # from DONE to the window, about six envelopes of the slowest pole pair
 
@@ -72,11 +74,11 @@ def cal(columns):
 
     # The MSB trial holds the mid code and the bit-3 trial lies eight steps away, so their
     # difference gives the step. The half-step cell lifts OUT by half of it while CAL is high.
-    # The MSB decision comes 128 us after the reset, when about 5% of the offset is still
-    # settling, so offset_before reads about 5% low.
+    # The MSB decision comes 160 us after the reset, when about 2% of the offset is still
+    # settling, so offset_before reads about 2% low.
     figures["trim_step_mv"] = abs(figures["decision_bit3_mv"] - figures["decision_bit4_mv"]) / 8
     figures["offset_before_mv"] = abs(figures["decision_bit4_mv"] - figures["trim_step_mv"] / 2)
-    after_done = (t_done + 40e-6, t_done + 60e-6)
+    after_done = (t_done + RESIDUAL_AFTER_DONE[0], t_done + RESIDUAL_AFTER_DONE[1])
     figures["offset_after_mv"] = abs(mean_between(time, offset, *after_done))
 
     # DECISIONS AGAINST THE INPUT
@@ -104,8 +106,12 @@ def cal(columns):
     # SIGNAL PATH AFTER DONE
     # A step on IN after DONE must reach OUT with the ladder's DC gain.
     source = column(columns, "v(in)")
-    step_in = mean_between(time, source, *HANDBACK_AFTER) - mean_between(time, source, *after_done)
-    step_out = mean_between(time, out, *HANDBACK_AFTER) - mean_between(time, out, *after_done)
+    t_step = first_crossing(time, source, vdd / 2 + HANDBACK_STEP_MV * 1e-3, after=t_done)
+    if t_step < after_done[1]:
+        raise MeasureError(f"IN steps at {t_step * 1e6:.1f} us, inside the residual window after DONE")
+    settled = (t_step + HANDBACK_AFTER_STEP[0], t_step + HANDBACK_AFTER_STEP[1])
+    step_in = mean_between(time, source, *settled) - mean_between(time, source, *after_done)
+    step_out = mean_between(time, out, *settled) - mean_between(time, out, *after_done)
     if abs(step_in) < 5e-3:
         raise MeasureError(f"IN moved only {step_in * 1e3:.2f} mV after DONE")
     figures["handback_gain_err"] = step_out / step_in - LADDER_DC_GAIN

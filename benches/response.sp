@@ -1,5 +1,6 @@
 whole IP: supply ramp, enable, power-up calibration, then a 10 kHz tone at 1 Vpp
 .include benches/whole_ip.inc
+.include benches/time_steps_both.inc
 
 * ENABLE 20 us after the ramp, 5 ns edge through 1 kOhm
 ven ens 0 pwl(0 0 {tramp+20u} 0 {tramp+20.005u} {vddd})
@@ -12,8 +13,8 @@ rin ins in 10k
 
 .control
 save out in vref done vdda#branch
-tran 0.1u 1.3m 0 10n
-meas tran iavg avg vdda#branch from=1.2m to=1.3m
+tran 0.1u 1.2m 0 10n
+meas tran iavg avg vdda#branch from=1.1m to=1.2m
 let idd = -iavg*1e6
 echo "idd_ua = $&idd"
 set wr_singlescale

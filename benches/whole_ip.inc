@@ -13,9 +13,10 @@
 .param tramp=100u
 
 * Trapezoidal integration for the whole IP: with gear its transient stopped at 35 to 101 us.
-* The decks also cap the time step at 10 ns, and the step guide keeps it short after each CLK edge.
-.option method=trap
-.include benches/time_steps.inc
+* The decks also cap the time step at 10 ns, and each includes the step guide for its kind.
+* KLU factors the matrix at ss in a sixth of Sparse's time; it breaks .noise, which these decks
+* never run.
+.option method=trap klu
 
 * SUPPLIES AND REFERENCE
 vdda vdda 0 pwl(0 0 {tramp} {vdd})

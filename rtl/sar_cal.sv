@@ -12,7 +12,11 @@ module sar_cal (
 
     localparam logic [4:0] MID_CODE = 5'd16;
     localparam int CLEAR_CYCLES = 16;     // integrator reset
-    localparam int SETTLE_CYCLES = 32;    // mid code after the reset, before the MSB trial
+    localparam int SETTLE_CYCLES = 16;    // mid code after the reset, before the MSB trial
+    localparam int TRIAL_CYCLES = 64;     // wait for each bit, from its trial code to its decision
+
+    // 352 cycles in all. The MSB trial keeps the mid code, so the ladder settles from the reset
+    // for 80 cycles before the first decision.
 
     typedef enum logic [2:0] {IDLE, CLEAR, SETTLE, SEARCH, FINISHED} state_t;
 
@@ -42,19 +46,6 @@ module sar_cal (
     state_t state;
     logic [6:0] timer;
     logic [4:0] trial_bit;      // one-hot bit under trial
-    logic [6:0] wait_end;
-
-    // Waits per trial, 400 cycles in all. The ladder rings down from a trim step with a
-    // 42 us envelope, so the large steps of bits 3 and 2 get the long waits. The MSB trial
-    // keeps the mid code, where the error left from the reset scales with the offset itself.
-    always_comb
-        case (trial_bit)
-            5'b10000: wait_end = 7'd31;
-            5'b01000: wait_end = 7'd99;
-            5'b00100: wait_end = 7'd85;
-            5'b00010: wait_end = 7'd69;
-            default: wait_end = 7'd63;
-        endcase
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -90,7 +81,7 @@ module sar_cal (
                         trim <= 5'b10000;
                     end
                 SEARCH:
-                    if (timer == wait_end) begin
+                    if (timer == 7'(TRIAL_CYCLES - 1)) begin
                         timer <= '0;
                         // keep the bit while OUT is still above VREF, then try the next one
                         trim <= (cmp_sync[1] ? trim : trim & ~trial_bit) | (trial_bit >> 1);

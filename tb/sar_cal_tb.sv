@@ -8,17 +8,17 @@ module sar_cal_tb;
     localparam realtime SHIFT_DELAY = 100ns;        // ls_up, logic to analog
     localparam real SETTLE_TAU_US = 42.0;           // slowest pole pair of the ladder
     localparam real POWER_UP_TAU_US = 2000.0;       // integrator charge left from power-up
-    localparam int CYCLES_TO_DONE = 400;
-    localparam int MSB_TRIAL = 48;                  // 16 cycles of reset and 32 of settling
+    localparam int CYCLES_TO_DONE = 352;
+    localparam int MSB_TRIAL = 32;                  // 16 cycles of reset and 16 of settling
 
     // Bit under trial from this cycle on, or -1
     function automatic int trial_at(int cycle);
         case (cycle)
-            48: return 4;
-            80: return 3;
-            180: return 2;
-            266: return 1;
-            336: return 0;
+            32: return 4;
+            96: return 3;
+            160: return 2;
+            224: return 1;
+            288: return 0;
             default: return -1;
         endcase
     endfunction
@@ -193,25 +193,29 @@ module sar_cal_tb;
         return settled_mv(5'd0, 1'b1) > comparator_offset_mv && settled_mv(5'd31, 1'b1) <= comparator_offset_mv;
     endfunction
 
-    // INT_RESET leaves OUT at VREF, and the MSB is decided by the strobe 60 cycles after it falls
-    // (two cycles of synchroniser before the end of the trial), with 6% of the way from VREF still to
-    // go. A trip point away from VREF can then turn an MSB decision that lies within that error of
-    // it, and the residual misses its band by up to the error.
-    localparam real MSB_WAIT_US = 120.0;
+    // OUT at each decision still carries part of the last code change (about 5% of a bit-3 step at
+    // 64 cycles a trial), and the MSB decision part of the way from VREF after INT_RESET. Where that
+    // error spans the trip point it can turn the decision, and the residual can miss its band by up
+    // to the error. The strobe that a decision reads lies about three cycles before the trial ends.
+    localparam int DECISION_LEAD = 3;
+    real decision_error_mv = 0.0;
 
-    function automatic real msb_settling_mv();
-        real mid, error;
-        mid = settled_mv(5'd16, 1'b1);
-        error = (mid < 0.0 ? -mid : mid) * $exp(-MSB_WAIT_US / SETTLE_TAU_US);
-        return (mid - comparator_offset_mv < error && comparator_offset_mv - mid < error) ? error : 0.0;
-    endfunction
+    task automatic note_decision_error();
+        real settled, error;
+        settled = settled_mv(trim_analog, cal_analog);
+        error = out_mv() - settled;
+        error = error < 0.0 ? -error : error;
+        if (settled - comparator_offset_mv < error && comparator_offset_mv - settled < error
+                && error > decision_error_mv)
+            decision_error_mv = error;
+    endtask
 
     // The residual, taken from the comparator's trip point, lies between minus the half step and the
     // local step less the half step
     function automatic real residual_limit_mv(input int code);
         real local_step;
         local_step = code < 31 ? settled_mv(code[4:0], 1'b0) - settled_mv(code[4:0] + 5'd1, 1'b0) : step_mv;
-        return (half_mv() > local_step - half_mv() ? half_mv() : local_step - half_mv()) + 0.1 + msb_settling_mv();
+        return (half_mv() > local_step - half_mv() ? half_mv() : local_step - half_mv()) + 0.1 + decision_error_mv;
     endfunction
 
     // CALIBRATION WATCH
@@ -241,9 +245,11 @@ module sar_cal_tb;
         check(int_reset === 1'b1 && trim === 5'd16 && done === 1'b0, "INT_RESET rises with CAL");
 
         previous = trim;
+        decision_error_mv = 0.0;
         for (int cycle = 1; cycle <= CYCLES_TO_DONE; cycle++) begin
             @(posedge clk);
             #1;
+            if (cycle >= MSB_TRIAL && (cycle - MSB_TRIAL) % 64 == 64 - DECISION_LEAD) note_decision_error();
             check(int_reset === (cycle < 16), $sformatf("INT_RESET in cycle %0d", cycle));
             check(cal === (cycle < CYCLES_TO_DONE), $sformatf("CAL in cycle %0d", cycle));
             check(done === (cycle >= CYCLES_TO_DONE), $sformatf("DONE in cycle %0d", cycle));

@@ -142,12 +142,12 @@ def test_response_figures_from_a_known_tone(tmp_path, monkeypatch):
     import post
     time = np.linspace(0, 1.4e-3, 140001)
     columns = {"time": time, **tone_schedule(time, [(10e3, 0.0, 10 ** (-2.8 / 20))]),
-               "v(done)": np.where(time > 0.87e-3, 1.2, 0.0)}
+               "v(done)": np.where(time > 0.83e-3, 1.2, 0.0)}
     write_columns(tmp_path / "response.data", columns)
     monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
     figures = post.response(post.read_wrdata(tmp_path / "response.data"))
     assert figures["gain_10k_err_db"] == pytest.approx(-2.8 - post.IDEAL_10K_DB, abs=0.01)
-    assert figures["done_us"] == pytest.approx(870, abs=1)
+    assert figures["done_us"] == pytest.approx(830, abs=1)
 
 
 def test_response_late_done_fails(tmp_path, monkeypatch):
@@ -165,17 +165,18 @@ def cal_run(flip_from=None, flip_to=None, gain=1.0):
     """A calibration run with known figures: strobes every 2 us, a comparator tripping at +0.4 mV.
 
     OUT sits 3 mV above VREF at the mid code, 9 mV below it on the bit-3 trial, 1 mV above it until
-    DONE and 0.5 mV below it after; IN steps by 20 mV at 990 us. CMP is inverted between flip_from
-    and flip_to."""
+    DONE and 0.5 mV below it after; IN steps by 20 mV 70 us after DONE. CMP is inverted between
+    flip_from and flip_to."""
     import post
     clock = post.CLOCK
-    time = np.arange(0, 1.25e-3 + 1e-9, 20e-9)
     en_time, reset_end = 30e-6, 70e-6
-    done_time = reset_end + 384 * clock
-    msb, bit3 = reset_end + 64 * clock, reset_end + 164 * clock
+    done_time = reset_end + post.DECISIONS[-1] * clock
+    step_time = done_time + 70e-6
+    time = np.arange(0, step_time + 230e-6, 20e-9)
+    msb, bit3 = reset_end + post.DECISIONS[0] * clock, reset_end + post.DECISIONS[1] * clock
     offset = np.where(time < msb + 1e-6, 3e-3, np.where(time < bit3 + 1e-6, -9e-3,
                       np.where(time < done_time, 1e-3, -0.5e-3)))
-    step = np.where(time > 990e-6, 20e-3, 0.0)
+    step = np.where(time > step_time, 20e-3, 0.0)
     phase = np.mod(time, clock)
     ph1 = np.where(phase < 0.9e-6, 3.3, 0.0)
     strobe_index = np.floor((time - 0.9e-6) / clock)

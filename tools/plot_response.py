@@ -22,7 +22,7 @@ def main():
     axis.plot(time, column(columns, "v(done)"), lw=0.8, color="C3", label="DONE")
     axis.set_xlabel("time (ms)")
     axis.set_ylabel("V")
-    axis.set_title("micro-sieve at tt, schematic: supply ramp, calibration, then 10 kHz at 1 Vpp", fontsize=9)
+    axis.set_title("micro-sieve at tt, int1 extracted: supply ramp, calibration, then 10 kHz at 1 Vpp", fontsize=9)
     axis.legend(loc="lower right", fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()
