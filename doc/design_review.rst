@@ -44,8 +44,9 @@ First review
      - The search ends on the highest code with OUT above VREF, leaving 0 to 1 step.
      - costs margin on offset_after
      - Half-step cell in the trim DAC, on only while CAL is high.
-     - ``logic`` sweep of +-20 mV in 0.1 mV steps (residual within half a step + 0.1 mV);
-       ``trim`` bench prints the half step.
+     - ``logic`` sweep of +-20 mV in 0.1 mV steps (residual within half a step + 0.1 mV, plus
+       OUT's settling error at any decision whose settled value lies within that error of the
+       trip point: up to 0.8 mV at 64 cycles a bit); ``trim`` bench prints the half step.
    * - R5
      - CMP sampled while the dynamic latch is in reset.
      - blocks offset_after
@@ -65,7 +66,8 @@ First review
      - Power-up settling seen at the MSB decision.
      - blocks offset_after
      - sar_cal starts from BIASOK, empties every integrating capacitor for 16 cycles, then
-       waits before the MSB. The waits were rescheduled (see below).
+       holds the mid code for 16 cycles and the MSB trial's 64, so the MSB decision comes
+       160 us after the reset.
      - ``cal`` prints OUT - VREF at each decision and the time BIASOK rises.
    * - R8
      - No power-on reset: unknown state with EN high at power-up.
@@ -129,7 +131,7 @@ Second review
      - up to 6 mV with DONE high
      - Not fixed: the step tracks the input pair's weak-inversion gm. The port table must state
        the temperature change after which EN is toggled.
-     - Open (listed).
+     - Open, listed (``trim_drift``); see G5.
 
 Review of the first cut
 -----------------------
@@ -240,3 +242,73 @@ Review of the first cut
        ``ota_current``) has to gain about 0.2 dB of margin, or int2 to int4 be drawn with less
        wiring on VG than int1 (each has fewer capacitor units).
      - Listed (``wire_load_estimates``); ``doc/failures.md``.
+
+Review of the landed circuit
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - G1
+     - A ``cal`` run at tt on a mismatch draw outside CI's set: OUT 1.19 mV above VREF at the MSB
+       decision, trip point +0.34 mV, the decision low, and the search ended on code 15 with
+       2.60 mV left (0.44 mV before trim). ``cal_wrong_decisions`` skips strobes within 1 mV of
+       the trip point.
+     - costs offset_after where the offset is small, the most likely case
+     - Open: the cause, a search that survives one close decision, the margin of each search
+       decision as a row.
+     - Listed (``close_msb_decision``).
+   * - G2
+     - The preamplifier averages OUT over about three periods; at ff the mean sits 1.77 mV above
+       the held value that a converter samples (``comp_int4_trip`` -1.30 mV).
+     - the converter reads about 1.8 mV off at ff
+     - Open: the comparator judges OUT where the converter samples it; ``offset_after`` read as
+       the converter sees OUT.
+     - ``comp_int4_trip`` (listed).
+   * - G3
+     - The latch's tail source switches on VBP: 51.6 mV peak to peak on VBP while strobing at tt,
+       11.5 uA on the OTAs' supply, 3.0 mV on VREF; int1's held value moves 0.21 mV.
+     - disturbs the ladder during every decision
+     - Open: the latch fed from its own filtered leg, a VBP ripple row.
+     - Listed (``vbp_ripple``).
+   * - G4
+     - ``main_all`` at ss is -0.344 dB with 10 fF estimates on VG, -0.5004 dB with int1's drawn
+       loads on int2 to int4.
+     - blocks main_all once int2 to int4 are drawn
+     - Open: drawn-like estimates, and 0.15 dB of margin back without more OTA current.
+     - See F11 (``wire_load_estimates``).
+   * - G5
+     - The trim step follows absolute temperature (0.33%/K): about 6 mV off at 85 C for a part
+       trimmed at -40 C with 11 mV of offset (an estimate).
+     - up to 6 mV with DONE high
+     - Open: measure on transistors, list, state in the datasheet; a step stable within 10% is
+       the better fix.
+     - See S5 (``trim_drift``).
+   * - G6
+     - The pending list was not true: ``pm`` at ss failed its operating point for int1 at code 0
+       (gmin and source stepping failed, "trouble with node vrefa"), not a time-out;
+       ``offset_before`` and the trim drift had no figure or row; no whole-IP mV figure had a
+       reltol 1e-4 check; ``comp_offset`` converged only by ngspice's transient fallback.
+     - a list that hides what fails
+     - ``pm`` and ``comp_offset`` start from a stated state; ``offset_before`` is printed by
+       every ``cal`` run; the reltol 1e-4 checks are recorded beside the figures they bound;
+       the trim drift is listed.
+     - ``pm`` and ``comp_offset`` at every corner in ``signoff run``; ``signoff/pending``.
+   * - G7
+     - 24 ``cal`` runs were cut after one minute, so no calibration row was judged in CI. PSP103
+       evaluation is about 80% of a run; Sparse's factor time at ss is 4.9 times tt's; each guide
+       breakpoint costs about four time points; the extracted int1 had 146 devices.
+     - no sign-off figure for the calibration
+     - KLU in every whole-IP transient; a 20 ns guide, with the 10 ns window after the CLK fall
+       only where the comparator strobes; int1's own extraction with merged fingers (35 devices,
+       ``doc/int1_extraction.md``); the search at 64 cycles a bit and a 1.12 ms ``cal`` deck;
+       the co-simulation at 1 ns resolution, so that a backup of a few ps after a rejected step
+       is no longer reported as a time reversal.
+     - Every ``cal`` run inside ``signoff run``; ``doc/attempts/whole_ip_transient.md``
+       (attempt 12).

@@ -58,9 +58,12 @@ corner named.
   reached half a step + 0.66 mV.
 - Cause: a trim step rings down through the slowest pole pair with a 42 us envelope, so 64 cycles
   leave about 3 to 5% of the step (0.36 to 0.66 mV of the 12 mV bit-3 step).
-- Fix: keep 400 cycles but reschedule the waits: 32 cycles of settling after the reset, then 32,
-  100, 86, 70 and 64 cycles for bits 4 to 0. The MSB trial keeps the mid code, where the error
-  left from the reset scales with the offset itself. The bench passes with 0 failures.
+- Fix: first 400 cycles with rescheduled waits (32 cycles of settling, then 32, 100, 86, 70 and
+  64 for bits 4 to 0). The search now waits 64 cycles a bit, as the specification states, after
+  16 cycles of settling, 352 cycles in all. The logic bench's residual band takes in OUT's
+  settling error at each decision whose settled value lies within that error of the trip point
+  (up to 0.8 mV in the sweep), because such a decision can turn. The bench passes with 0
+  failures, and the residual stays within half a step + 0.9 mV.
 
 ## Comparator trip offset from the held decision
 - Symptom: trip point -0.75, -0.45 and -1.05 mV at tt, ss and ff with mismatch off. With a fixed
@@ -106,8 +109,11 @@ corner named.
   whole netlist, 359 MOS), against the plan's 6.5 minutes.
 - Cause: each clock edge brings four bursts of 25 to 55 time points, and each Newton iteration
   evaluates all 359 PSP devices (about 2 ms).
-- Fix: not yet. The 24 calibration transients of the mismatch rows do not fit the CI run, so the
-  cal bench stops at its time limit and its rows are listed.
+- Fix: KLU in every whole-IP transient, a time-step guide every 20 ns after the clock edges
+  with the 10 ns window after the CLK fall only where the comparator strobes, int1 extracted with
+  merged fingers (35 devices against 146), and the search at 64 cycles a bit in a 1.12 ms
+  calibration deck. Every `cal` run now completes inside `signoff run`
+  (`doc/attempts/whole_ip_transient.md`, attempt 12).
 
 ## Comparator tail charge and fast strobe edge stopped the whole-IP transient
 - Symptom: with the clamp on the latch tail and a current-limited tail, the calibration deck still
@@ -302,21 +308,81 @@ corner named.
   +18.82, -17.23, 1.163).
 
 ## Calibration runs at ff counted as failed for a co-simulation message
-- Symptom: `signoff sim ... cal --corner ff --samples 2` reports both ff runs as failed with
+- Symptom: `signoff sim ... cal --corner ff --samples 2` reported both ff runs as failed with
   "Error: time reversal (0.00012500324->0.000125003216) in Icarus Shim VPI!" (sample 2 at
   485 us), although each transient reached 1.25 ms and `benches/post.py cal` on its folder gives
   every figure (DONE 805 us, 0 wrong decisions, 0.05 and 0.27 mV after trim).
 - Cause: after a rejected analog step ngspice resumed 24 ps before the time to which the logic
   had already run; Icarus cannot step back, prints the line and waits for ngspice to catch up.
   The logic stays 24 ps ahead, against 1 us clock phases.
-- Fix: none in the circuit; the cal rows stay pending for time in CI and the ff figures are
-  quoted with this reason (`signoff/pending`, offset_after).
+- Fix: the co-simulation wrapper runs at 1 ns resolution (`rtl/sar_cal_cosim.sv`), so that a
+  backup of a few ps stays inside one tick of Icarus and is not reported. The logic still moves
+  within 1 ns of the CLK edge that clocks it. With the 1.12 ms calibration deck both ff samples
+  showed the line again (9 and 23 ps back, at 445 and 573 us) at 1 ps resolution. At 1 ns they
+  show none, and their figures agree within 0.1 uV with those that `benches/post.py` read from
+  the earlier folders (0.115 and 1.036 mV after trim).
 
-## Phase-margin bench past its time at ss
-- Symptom: in the CI run of commit 5dd8918 `pm` at ss had not finished after 30 minutes, and a
-  `signoff sim` run with the machine nearly idle had not finished after 25 (the code-0 current
-  runs and int4 at code 31 were still missing).
-- Cause: with the extracted int1 in the deck every operating point at ss goes through gmin
-  stepping; with the schematic int1 a corner took 5 to 8 minutes.
-- Fix: 60 minutes for the bench; not yet run to its end, so pm_int1 to pm_int4 are listed as
-  not measured at ss.
+## Phase-margin bench without an operating point at ss
+- Symptom: in the CI run of commit 5dd8918 `pm` at ss was listed as past its time, but its
+  op for trim code 0 failed ("trouble with node vrefa") after gmin stepping, source stepping and
+  the transient fallback, ngspice went on to the next command, and the bench stopped later on a
+  missing data file. At tt too each of the 27 operating points (one op and eight `.ac` runs a
+  code) went through gmin stepping, 4730 Newton iterations each.
+- Cause: ngspice starts every operating point from zero, even right after a converged op, and
+  with the kit's PSP103 (no Newton limiting) one ladder's iterate ran away; `vrefa` was only the
+  first NaN node listed. Each ladder alone converged through gmin stepping. Nodesets on the
+  integrator outputs and the bias alone did not help, since the OTAs', the DAC's and the
+  comparator's inner nodes still started at zero. One nodeset 0.1 V off on the DAC's unit gate
+  (`xdac.ng`, which moves by 1.6 mV/K) was enough to fail at ss. The comparator's set-reset latch
+  (`xcomp.q`, `xcomp.qb`) has no set input while the latch is in reset and sat at its metastable
+  point (1.35 V at ss) in four of six single-ladder runs.
+- Fix: `pm.sp` gives every node of the ladder a nodeset, fitted to converged operating points at
+  tt, ss and ff with a temperature term, with Q low. The latch's tail switch node (`xcomp.ts`)
+  floats between two off devices and is left free. Each op now converges directly in 16 (ss) to
+  34 (tt) Newton iterations, also at -40 and 85 C at the other corners and with the merged-finger
+  extraction, and `pm_bench.py` stops the run at the first fallback and names the analysis. A
+  corner takes 13 to 25 CPU s with the merged int1 and 21 to 40 with the 146-device extraction.
+  The margins are unchanged at tt and ff, and ss reads 65.05, 85.79, 80.72 and 80.98 deg for
+  int1 to int4.
+
+## Comparator offset bench through the transient fallback
+- Symptom: signoff noted for `comp_offset` that an operating point converged only by ngspice's
+  transient fallback. At ss 4 of the 30 samples had trials that took it, and 25 to 28 samples a
+  corner needed gmin stepping in some trial.
+- Cause: from ngspice's zero start Newton failed on the preamplifier's outputs (`xc.dm`,
+  `xc.dp`, with their cross-coupled loads) and its tail (`xc.tail`). Over 270 trial operating
+  points (three corners, 30 samples, both ends and the middle of the search) nodesets on these
+  three nodes alone left 21 failing, and nodesets on every node but these left 194. A trial
+  through the transient fallback lost the deck's `.ic` and began with the set-reset latch set
+  (`xc.q` at VDDA). The latch's tail switch node (`xc.ts`) has no DC level of its own, and sat at
+  2.66 V after the fallback, 1.51 V after gmin stepping and 0 V after a direct op at ss.
+- Fix: nodesets on the bias, the preamplifier and the latch in reset, and `xc.ts` starts at VDDA
+  as an evaluation leaves it. All 270 trial operating points converge directly. Sigma over 30
+  samples went from 0.5957 to 0.5957 mV at tt, 0.5710 to 0.5711 at ss and 0.6201 to 0.6185 at ff.
+  Seven samples moved by one to three 20 uV search steps, the most (60 uV) in the ss sample whose
+  trials had lost the latch's state.
+
+## Filtering runs stopped at two crossing corners
+- Symptom: `filter` at ff_cold (ff, 3.6 V, -40 C) stopped at 294.20 us and at ss_fast_passives
+  at 893.39 us with "timestep too small, cause unrecorded", once its guide placed breakpoints
+  only for 160 ns after each CLK edge. With 300 ns windows ff_cold stopped again at 379.32 us,
+  315 ns after a CLK rise.
+- Cause: at each phase edge the next integrator's sampling capacitor kicks an OTA into slew. In
+  the ff_cold run OTA3's folding node FA rose from 0.59 to 1.47 V with its cascode cut off, and
+  when the slew ended it fell back by 0.87 V within 66 ns; as the cascode turned on again the
+  mirror node XA moved 50 mV in one 10 ns step and the Newton iterate ran away. Where this
+  happens depends on the corner and the signal (200 to 390 ns after an edge here), so windows
+  after the edges miss it.
+- Fix: the decks with a tone place a breakpoint every 20 ns through the whole period
+  (`benches/time_steps_tone.inc`, and `time_steps_both.inc` for `response`). Both corners then
+  complete. The folded cascode's cascode still cuts off while slewing (its 5 uA tail exceeds the
+  3.25 uA sinks); a clamp on the folding nodes would mend the circuit itself and is not built.
+
+## Comparator trip against OUT's period mean read 0.055 mV low
+- Symptom: `comp_int4_trip_period` met at ff in the CI run of commit 5dd8918 (+0.470 mV, at most
+  0.5), and read +0.529 mV once the bench took KLU and the strobe guide.
+- Cause: the earlier figure was numerical. Sparse at reltol 1e-3 with 10 ns breakpoints gives
+  +0.470, while reltol 1e-4 gives +0.524 with KLU and +0.525 with Sparse, and 5 ns breakpoints
+  through both windows give +0.539.
+- Fix: none yet. The row misses at ff and is listed; the comparator is to judge the value the
+  converter samples, not OUT's mean, and this row goes with that change.

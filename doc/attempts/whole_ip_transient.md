@@ -89,6 +89,51 @@ made on it so far, each a schematic run at tt unless named.
 - abstol 1e-10 and vntol 10 uV (from 1 pA and 1 uV) on the same 200 us deck: 110k Newton
   iterations against 115k and 5% less time at tt, no gain at ss. Not taken.
 
+## Attempt 12: KLU, guides by kind of deck, merged int1, the search at 64 cycles a bit
+- `.option klu` in `benches/whole_ip.inc`. The `.noise` decks of the model bench never include
+  it.
+- The guide every 20 ns after the clock edges, with the 10 ns window of 300 ns after each CLK
+  fall only in the decks where the comparator strobes (`tools/stepgen.py`).
+- int1 from the project's own extraction with parallel fingers merged: 35 PSP103 devices against
+  146 (`doc/int1_extraction.md`).
+- The search at 64 cycles a bit after 16 cycles of settling, 352 cycles in all, so DONE comes
+  709 us after EN. The `cal` deck steps IN right after the residual window and ends at 1.12 ms
+  (1.25 ms before), `response` ends at 1.2 ms and `cal_ramp` at 1.62 ms.
+- The co-simulation at 1 ns resolution, so that ngspice's backups of a few ps after a rejected
+  step no longer print "time reversal", which voided the ff runs.
+- `signoff sim ... cal --corner tt,ss,ff --samples 2` (seeds 1 and 2) and the same with
+  `--seed 7` (samples 70001 and 70002): all twelve runs complete, 0 wrong decisions, at most
+  1.15 mV after trim. The first six took 5532 CPU s with five to eight runs on the 8 cores, 922
+  CPU s a run or 13.7 CPU minutes per simulated ms; at ff with eight to nine runs at once, 18.
+- Reltol 1e-4 on one ss sample (seed 1), against the same deck at 1e-3: offset_after 0.3945
+  against 0.3792 mV, offset_before 0.5211 against 0.5179 mV, every decision's OUT - VREF within
+  4 uV, the hand-back error 0.0129 against 0.0132. `filter` at ss: -0.3474 against -0.3444 dB at
+  10 kHz, -0.0029 against -0.0020 dB at 5 kHz, 45.534 against 45.533 dB at 40 kHz. KLU at 1e-3
+  therefore stays within 0.02 mV and 0.003 dB of the tighter run.
+- `comp_int4` at ff, whose trip figures are a fraction of a mV: +0.529 mV against OUT's period
+  mean with KLU and the strobe guide, +0.524 at reltol 1e-4 with KLU, +0.525 at reltol 1e-4 with
+  Sparse, +0.539 with 5 ns breakpoints through both windows. The +0.470 mV of the earlier CI run
+  (Sparse, reltol 1e-3, 10 ns in both windows) was 0.055 mV off; the row misses at ff.
+
+## Attempts 13 to 15: the filtering decks at the crossing corners
+The `filter` deck (10, 5 and 40 kHz at 1 Vpp, calibration idle) at the five crossing corners of
+`signoff/crossings.toml`, with the changes of attempt 12.
+- Attempt 13, the guide every 20 ns for 160 ns after each CLK edge: ff_hot_low, ss_hot and
+  ff_slow_passives completed. ff_cold stopped at 294.20 us, 204 ns after a CLK fall, and
+  ss_fast_passives at 893.39 us, 386 ns after a CLK rise ("timestep too small, cause
+  unrecorded"). Every node of the ff_cold run up to the stop shows the trace: PH2D rose about
+  85 ns after the fall, OTA3 slewed, its folding node FA rose from 0.59 to 1.47 V while its
+  cascode was cut off, and fell back by 0.87 V within 66 ns. The stop came as the cascode turned
+  on again, with the mirror node XA moving 50 mV in the last 10 ns step.
+- Attempt 14, windows of 300 ns after each edge: ff_hot_low and ss_hot completed; ff_cold
+  stopped at 379.32 us, 315 ns after a CLK rise, just past the window.
+- Attempt 15, a breakpoint every 20 ns through the whole period: ff_cold and ss_fast_passives
+  complete (main_all +0.131 and +0.156 dB). This is the guide of the decks with a tone
+  (`benches/time_steps_tone.inc`); `response` has the strobe window as well
+  (`benches/time_steps_both.inc`). It costs 1590 CPU s a `filter` run at the crossing corners,
+  against 1170 with the 300 ns windows (two to nine runs at once). The `cal` decks keep the
+  strobe guide, since IN sits at VREF and the OTAs barely slew there.
+
 ## Where the time goes
 - At tt the 200 us deck ran 2.7 Newton iterations a time point, and 81% of the time went to
   loading the matrix: 436 PSP103 devices (146 of them in the extracted int1, one per drawn
