@@ -82,8 +82,9 @@ First review
    * - R10
      - CI time of about 30 whole-IP transients.
      - breaks the 30-minute aim
-     - Budget per simulated ms; time the first whole netlist; ``cal`` stops 60 us after DONE.
-     - CPU times in the README.
+     - Budget per simulated ms; time the first whole netlist; ``cal`` ends 290 us after DONE,
+       with the hand-back step inside. See G7.
+     - CPU times and the CI wall time in the README; listed (``whole_ip_speed``).
 
 Second review
 -------------
@@ -299,7 +300,8 @@ Review of the landed circuit
      - ``pm`` and ``comp_offset`` start from a stated state; ``offset_before`` is printed by
        every ``cal`` run; the reltol 1e-4 checks are recorded beside the figures they bound;
        the trim drift is listed.
-     - ``pm`` and ``comp_offset`` at every corner in ``signoff run``; ``signoff/pending``.
+     - ``pm`` (13 to 25 CPU s a corner) and ``comp_offset`` at every corner in ``signoff run``
+       (CI run of commit 486d091); ``signoff/pending``. Fixed.
    * - G7
      - 24 ``cal`` runs were cut after one minute, so no calibration row was judged in CI. PSP103
        evaluation is about 80% of a run; Sparse's factor time at ss is 4.9 times tt's; each guide
@@ -310,5 +312,7 @@ Review of the landed circuit
        ``doc/int1_extraction.md``); the search at 64 cycles a bit and a 1.12 ms ``cal`` deck;
        the co-simulation at 1 ns resolution, so that a backup of a few ps after a rejected step
        is no longer reported as a time reversal.
-     - Every ``cal`` run inside ``signoff run``; ``doc/attempts/whole_ip_transient.md``
-       (attempt 12).
+     - All 24 ``cal`` runs completed inside ``signoff run`` (CI run of commit 486d091, 86
+       minutes on 8 cores); 13.0 CPU minutes per simulated ms at tt and ss, against an aim of 8
+       and 10 (listed, ``whole_ip_speed``); ``doc/attempts/whole_ip_transient.md``, attempts 12
+       to 15. Fixed, but for the speed aim.

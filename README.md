@@ -49,35 +49,42 @@ OTAs' own offsets is not included).
 
 ## Results
 
-Figures from the `signoff run` of `.ci/run` on a clean clone of commit 5dd8918, 90 minutes on
-8 cores (5409 s). That run ended SIGNOFF FAIL on two benches that no pending row covered: `pm`
-at ss did not finish inside its 30 minutes with the extracted int1 (it now has 60, not yet
-run to its end), and `trim`
-at ss found no operating point (mended since: the comparator in the bench is enabled by CAL, as
-in `sieve_core`). The trim figures below come from `signoff sim ... trim --corner tt,ss,ff` and
-the crossing corners after that repair, and `.ci/run` has not been run again since. int1's own
-configuration ended SIGNOFF PASS. The whole-IP rows simulate the extracted int1 with every other
-block from its schematic. `signoff/pending` gives the reason for every open row.
+The figures below come from the `signoff run` of `.ci/run` on a clean clone of commit 486d091
+(86 minutes on 8 cores, 5169 s) unless the Run column names another run. That run ended SIGNOFF
+FAIL on one row that no pending row covered, `cal_out_settle` at ss sample 6, now listed with
+its trace. int1's own configuration ended SIGNOFF PASS. The whole-IP rows simulate int1's merged
+extraction with every other block from its schematic; signoff labels every row of the models
+configuration "on the schematic", and the View column gives the view. `signoff/pending` gives
+the reason for every open row.
 
 ![OUT during the supply ramp, the calibration and a 10 kHz tone at tt](doc/response_tt.png)
 
-| Row | Limit | Figure (worst corner) | View | Status |
-|---|---|---|---|---|
-| main_tt | +-0.5 dB | +0.212 dB at tt, after calibration (DONE 925 us) | whole IP, extracted int1 | met |
-| main_all | +-0.5 dB | -0.344 dB at ss (+0.216 at tt, +0.120 at ff) | whole IP, extracted int1, calibration idle | met |
-| gain_5k | +-0.5 dB | -0.026 dB at ff | as main_all | met |
-| atten_40k | at least 40 dB | 45.53 dB at ss | as main_all | met |
-| idd | at most 40 uA | 35.6 uA at tt | whole IP | met |
-| noise, model_gain | 120 uVrms, +-0.2 dB | 62.47 uVrms and +0.037 dB at ff | model | met |
-| offset_after, cal_done and the cal rows | 4 mV, 1000 us | not measured in CI (24 runs of 31 to 50 CPU minutes); outside CI two samples a corner gave at most 0.82 mV (tt), DONE 805 us, 0 wrong decisions | whole IP, extracted int1 | open |
-| cal_ramp_offset, cal_ramp_done | 4 mV, 1000 us | 0.24 mV, 806 us after BIASOK, at tt | whole IP, extracted int1, 1 ms supply ramp | met |
-| pm_int1 to pm_int4 | at least 55 deg | 62.7, 81.5, 76.0, 77.1 deg at ff (64.7 for int1 at tt); ss not finished in CI | double injection; int1 extracted | open at ss |
-| pm_int1 of signoff/int1.toml | at least 55 deg | met (SIGNOFF PASS) | extracted int1 | met |
-| comp_offset | sigma at most 0.8 mV | 0.57 to 0.62 mV over 30 samples | schematic | met |
-| comp_int4_trip | +-0.5 mV | -1.30 mV at ff (held OUT); +0.47 mV against OUT's mean (comp_int4_trip_period) | schematic | missed at ff (listed) |
-| ota_current | at most 5 uA | 6.66 uA at tt | schematic | missed (listed) |
-| trim_out_up, trim_out_down, trim_out_step | +17.6, -16.5 mV, 1.1 to 1.9 mV | +18.24, -16.86, 1.13 mV at ss; +18.82, -17.23, 1.163 at ff_cold | schematic | met |
-| logic_bench, logic_reset | 0 | 0, 0 | logic (Icarus), with +-3 mV comparator offsets | met |
+| Row | Limit | Figure (worst corner) | View | Run | Status |
+|---|---|---|---|---|---|
+| main_tt | +-0.5 dB | +0.211 dB at tt, after calibration (DONE 709 us after EN) | whole IP, extracted int1 | CI | met |
+| main_all | +-0.5 dB | -0.342 dB at ss (+0.215 at tt, +0.120 at ff); reltol 1e-4 at ss -0.347 | whole IP, extracted int1, calibration idle | CI; reltol check by hand | met |
+| gain_5k | +-0.5 dB | -0.026 dB at ff | as main_all | CI | met |
+| atten_40k | at least 40 dB | 45.53 dB at ss | as main_all | CI | met |
+| idd | at most 40 uA | 35.6 uA at tt | whole IP | CI | met |
+| noise, model_gain | 120 uVrms, +-0.2 dB | 62.47 uVrms and +0.037 dB at ff | model | CI | met |
+| offset_after | at most 4 mV (stretch 2) | 1.288 mV at ff sample 8 (ss 1.150, tt 0.805); reltol 1e-4 on ss sample 1: 0.395 against 0.379 | whole IP, extracted int1, 8 samples a corner | CI | met |
+| offset_before | reported | 5.38 mV at ff sample 3 (ss 4.12, tt 4.73) | as offset_after | CI | reported |
+| cal_done | at most 1000 us | 709 us after EN at every corner | as offset_after | CI | met |
+| cal_wrong_decisions | 0 | 0 in all 24 runs | as offset_after | CI | met |
+| cal_out_settle | at most 750 uV | 5603 uV at ss sample 6; the other 23 runs at most 320 | as offset_after | CI | missed (listed) |
+| cal_handback | +-0.05 | -0.0216 at ff sample 7 | as offset_after | CI | met |
+| cal_ramp_offset, cal_ramp_done | 4 mV, 1000 us | 0.17 mV, 710 us after BIASOK, at tt | whole IP, extracted int1, 1 ms supply ramp | CI | met |
+| pm_int1 to pm_int4 | at least 55 deg | 62.7, 81.5, 76.0, 77.1 deg at ff; ss 65.0, 85.8, 80.7, 81.0 | double injection; int1 extracted | CI | met |
+| pm_int1 of signoff/int1.toml | at least 55 deg | 62.67 deg at ff, 65.06 at ss | extracted int1 | CI | met |
+| comp_offset | sigma at most 0.8 mV | 0.57 to 0.62 mV over 30 samples | schematic | CI | met |
+| comp_int4_trip | +-0.5 mV | -1.27 mV at ff (held OUT) | schematic | CI | missed at ff (listed) |
+| comp_int4_trip_period | +-0.5 mV | +0.53 mV at ff (OUT's period mean); reltol 1e-4 +0.524 | schematic | CI; reltol check by hand | missed at ff (listed) |
+| ota_current | at most 5 uA | 6.66 uA at tt | schematic | CI | missed (listed) |
+| trim_out_up, trim_out_down, trim_out_step | +17.6, -16.5 mV, 1.1 to 1.9 mV | +18.24, -16.86, 1.13 mV at ss | schematic | CI | met |
+| logic_bench, logic_reset | 0 | 0, 0 | logic (Icarus), 64 cycles a bit, with +-3 mV comparator offsets | CI | met |
+
+"reltol check by hand" is the same deck rerun outside sign-off with reltol 1e-4 in place of
+1e-3 (`doc/attempts/whole_ip_transient.md`, attempt 12).
 
 The model's estimate at ff splits into the capacitors' share and the OTAs' share as printed by
 the model bench (`noise_caps_uvrms`, `noise_otas_uvrms`). It is an estimate: ngspice has no
@@ -89,28 +96,41 @@ The kit's PSP103 has no Newton limiting, and ngspice 45 restarts it from a diver
 a rejected step, so a whole-IP transient stops for good wherever one step crosses a fast
 switching edge. The circuits are built so that no node is left floating and every regeneration
 is current-limited and loaded, the clock phases have 10 to 30 ns edges, and the whole-IP decks
-start from a 100 us supply ramp. The decks also carry a time-step guide
-(`benches/time_steps.inc`, typed out by `tools/stepgen.py`): breakpoints every 10 ns for 300 ns
-after each CLK fall, where the comparator regenerates, and for 150 ns after each CLK rise. The
-comparator's decisions need these short steps too. With the 10 ns step limit alone its trip point
-moved by about 1.5 mV. `doc/attempts/whole_ip_transient.md` records the attempts.
+start from a 100 us supply ramp, cap the step at 10 ns and factor the matrix with KLU. Each deck
+also carries a time-step guide, a repeating source whose corners are breakpoints, typed out by
+`tools/stepgen.py` for its kind of deck:
 
-CPU time on one thread (R10): the whole IP costs about 17 CPU minutes per simulated ms at tt and
-30 to 34 at ss with the machine otherwise idle, against an aim of 8 (listed, `whole_ip_speed`).
-A longer step limit between the guide windows stopped every run (attempt 9), a sparser guide
-stopped at ff (attempt 10), and looser Newton tolerances gained at most 5% (attempt 11). With six
-to eight runs at once, as in CI, `response` (1.3 ms) took 39 minutes at tt, `filter` (1.35 ms)
-64 minutes at ss and `cal_ramp` (1.85 ms) 50 minutes at tt (`signoff sim ... --corner`, this
-commit's circuits). A `cal` run (1.25 ms) takes about 31 CPU minutes at tt and ff and 50 at ss
-loaded, so its 24 mismatch runs do not fit CI and the bench stops each run after 1 minute
-(listed). `comp_int4` takes about 20 minutes a corner, `pm` more than 30 at ss with the machine loaded (the extracted int1 broken at three trim codes), `comp_offset` about 10 for
-30 samples, and `ota`, `trim`, `clock`, `shifter`, `comp` and `startup` a few minutes or less.
+| Guide | Decks | Breakpoints |
+|---|---|---|
+| `benches/time_steps_strobe.inc` | `cal`, `cal_ramp`, `comp_int4` | every 10 ns for 300 ns after each CLK fall, where the comparator regenerates, and every 20 ns for 160 ns after each CLK rise |
+| `benches/time_steps_tone.inc` | `filter`, `model_gain` | every 20 ns through the period, for the OTAs' recovery from slew |
+| `benches/time_steps_both.inc` | `response` | the two above together |
 
-The whole-IP transients stay fragile: a change to any cell moves every time step, and a run
-that completed before can stop elsewhere with "timestep too small". During this work `filter`
-stopped at tt at 715 us, where OTA4's folding node came back from a slew (with the schematic
-int1 and the first-cut comparator), and `model_gain` stopped at tt at 535 us (with a comparator
-tail pull-down and a DAC unit of 1/30, both taken out again).
+The comparator's decisions need the short steps after the CLK fall: with the 10 ns step limit
+alone its trip point moved by about 1.5 mV. With a tone, each OTA slews at every phase edge and a
+folding node comes back from the slew 200 to 390 ns after the edge, depending on the corner, and
+windows after the edges let the run stop there. `doc/attempts/whole_ip_transient.md` records the
+attempts.
+
+The drawn int1 is simulated from the project's own extraction with its fingers merged (35 PSP103
+devices against 146, `doc/int1_extraction.md`), so the whole IP holds 326 kit MOS devices
+against 437 before. The co-simulated logic runs at 1 ns resolution, because ngspice backs up
+by some ps after a rejected step and the Icarus shim reports any backup beyond one tick as a time
+reversal.
+
+CPU time on one thread (R10), from the `cal` deck of samples 1 at tt and ss with two runs on the
+8 cores and nothing else running (the decks of commit 486d091): 873 and 875 CPU s for 1.12 ms, 13.0
+CPU minutes per simulated ms at both corners, against the aim of 8 at tt and 10 at ss (listed,
+`whole_ip_speed`). Before KLU, the new guides and the merged int1 the same figures were 17 at tt
+and 30 to 34 at ss. 80% of the time is the matrix load, 1.05 ms a Newton iteration, with 2.9
+iterations a time point and about 400 time points a clock period.
+
+The whole-IP transients stay fragile: a change to any cell or guide moves every time step, and a
+run that completed before can stop elsewhere with "timestep too small". `filter` stopped at two
+crossing corners with guide windows after the edges (attempts 13 and 14) and completes at all
+five with the tone guide (attempt 15), and `cal` completes at tt, ss and ff for the seeds 1 and
+7 as well as in CI's eight samples. In earlier work `filter` stopped at tt at 715 us and
+`model_gain` at tt at 535 us with circuits since changed.
 
 ## Layout
 
@@ -124,13 +144,22 @@ block takes 71958 um2, most of it the capacitor array.
 
 `signoff/int1.toml` judges int1 alone: DRC in the kit's deck, LVS against int1 without its
 estimated wire loads (`tools/intgen.py --drawn`), and its loop's phase margin from the extracted
-netlist by double injection (`tools/int1_pm.py`). Every whole-IP bench of
-`signoff/micro_sieve.toml` simulates the extracted int1. int2 to int4 still carry the first
-cut's wire-load estimates (VG 10 fF, OUT 30 fF), far below int1's drawn wiring (about 190 fF
-from VG to the substrate and nearby nets, 70 fF from VG to the shared top plate). With int1's
-figures on int2 to int4, `filter` at ss read main_all at -0.5004 dB against -0.344 dB with the
-estimates, so the filter has no margin at ss for wiring like int1's; this is listed
-(`wire_load_estimates`, `doc/failures.md`).
+netlist by double injection (`tools/int1_pm.py`). The extracted netlist is the project's own
+(`layout/int1_extract.tcl`, `tools/int1_extract.py`): Magic's capacitance extraction with the
+parallel fingers merged, the shorted dummies left out and the drawn junction areas kept. Both
+configurations name it as int1's `extracted`, so signoff matches it against the schematic and
+holds its capacitance against Magic's (1554 fF either way), and every whole-IP bench of
+`signoff/micro_sieve.toml` simulates it. The merged device takes its threshold and mobility
+draws over its whole gate area, as the fingers do together, but the kit draws the size mismatch
+(dw, dl) once an instance, so the merged int1 reads OTA1's offset sigma about 10% high: 0.796 mV
+against 0.749 mV with a device a finger over 30 samples at tt (`make int1-merge-check`, listed
+as `merged_size_mismatch`).
+
+int2 to int4 still carry the first cut's wire-load estimates (VG 10 fF, OUT 30 fF), far below
+int1's drawn wiring (about 190 fF from VG to the substrate and nearby nets, 70 fF from VG to the
+shared top plate). With int1's figures on int2 to int4, `filter` at ss read main_all at
+-0.5004 dB against -0.344 dB with the estimates, so the filter has no margin at ss for wiring
+like int1's; this is listed (`wire_load_estimates`, `doc/failures.md`).
 
 ## Sign-off
 
@@ -151,8 +180,9 @@ the IHP kit under `$PDK_ROOT`, Python 3 with pip), two commands do all the set-u
 | `make main` | builds every netlist and the co-simulation model, runs the whole filter at tt (supply ramp, enable, calibration, then a 10 kHz tone), prints its figures and writes `build/main_tt.png` |
 | `make test` | the Python tests of the model and the measurements, then `signoff run` whole on `signoff/micro_sieve.toml` and on int1's layout configuration `signoff/int1.toml` (DRC, LVS, extraction, phase margin and the planted layout fault) |
 
-`make budget` reruns the noise pre-analysis, `make layout` draws int1, and `make crossings` runs
-the block benches at the crossings and writes `doc/crossings.md`. `bash tb/logic.sh` runs the
+`make budget` reruns the noise pre-analysis, `make layout` draws and extracts int1, `make
+int1-merge-check` compares the merged extraction with signoff's own over 30 mismatch samples, and
+`make crossings` runs the block benches at the crossings and writes `doc/crossings.md`. `bash tb/logic.sh` runs the
 logic bench alone, and `signoff sim signoff/micro_sieve.toml BENCH --corner tt` one bench at one
 corner.
 
@@ -168,8 +198,8 @@ corner.
 | `benches/` | ngspice decks, the model bench and the waveform measurements |
 | `model/` | the ladder's z-domain model and the noise pre-analysis |
 | `tests/` | Python tests; `tests/faults/` holds the planted faults |
-| `layout/` | `int1.tcl`, the Magic script that draws int1 |
+| `layout/` | `int1.tcl`, the Magic script that draws int1, and `int1_extract.tcl`, which extracts it |
 | `doc/` | design review, design failures, attempts, crossings, noise budget, plots |
 
-`cells/trim_dac.cir` is typed out by `tools/dacgen.py`, `benches/time_steps.inc` by
-`tools/stepgen.py`, and `doc/crossings.md` by `tools/crossings.py`.
+`cells/trim_dac.cir` is typed out by `tools/dacgen.py`, the `benches/time_steps_*.inc` guides
+by `tools/stepgen.py`, and `doc/crossings.md` by `tools/crossings.py`.

@@ -386,3 +386,18 @@ corner named.
   through both windows give +0.539.
 - Fix: none yet. The row misses at ff and is listed; the comparator is to judge the value the
   converter samples, not OUT's mean, and this row goes with that change.
+
+## OUT still settling 300 ns before a strobe at ss
+- Symptom: `cal_out_settle` at ss, mismatch sample 6, read 5603 uV (at most 750) in the CI run of
+  commit 486d091, while the other 23 runs read 32 to 320 uV. OUT moved by 5.6 mV within the last
+  300 ns before several strobes of the bit-3 trial (326 to 344 us).
+- Cause: at each PH1 edge int4's summing node was kicked 9.5 mV above VREF. OTA4's folding node FA
+  rose from 0.50 to 1.64 V with its cascode cut off, so the mirror gave OUT almost no current and
+  OUT drifted down by 13 mV. About 550 ns into PH1 FA came back, the cascode turned on again and
+  OUT snapped back by 5.6 mV, some 300 ns before the strobe. At the strobe OUT had settled within
+  0.15 mV, and no decision went the wrong way. Traced in a rerun of that sample from 335 to 339 us
+  with every node saved.
+- Fix: none yet; listed. A folded cascode whose tail exceeds its sink (ota_fc4: 8 uA against 5 uA)
+  cuts its cascode off in a slew and recovers late. A clamp that keeps each cascode conducting
+  would shorten the recovery and also remove the step that stopped `filter` at the crossing
+  corners.

@@ -105,6 +105,18 @@ made on it so far, each a schematic run at tt unless named.
   `--seed 7` (samples 70001 and 70002): all twelve runs complete, 0 wrong decisions, at most
   1.15 mV after trim. The first six took 5532 CPU s with five to eight runs on the 8 cores, 922
   CPU s a run or 13.7 CPU minutes per simulated ms; at ff with eight to nine runs at once, 18.
+- Each change alone, on the first 300 us of the `cal` deck (sample 1, ramp, reset and the first
+  search decisions), eight variants at once with four more runs on the 8 cores, CPU s:
+
+  | Variant | tt | ss | Newton iterations at tt |
+  |---|---|---|---|
+  | Sparse, the old guide (10 ns for 300 ns after the fall and 150 ns after the rise), 146-device int1 | 529 | 894 | 181508 |
+  | KLU | 453 | 460 | 181410 |
+  | KLU, the strobe guide (20 ns after the rise) | 441 | 435 | 174796 |
+  | KLU, the strobe guide, merged int1 | 314 | 313 | 174215 |
+
+  KLU gave 1.17 times at tt and 1.94 at ss, the guide 1.03 and 1.06 (3.6% fewer iterations),
+  the merged int1 1.40 and 1.39; all three 1.69 times at tt and 2.86 at ss.
 - Reltol 1e-4 on one ss sample (seed 1), against the same deck at 1e-3: offset_after 0.3945
   against 0.3792 mV, offset_before 0.5211 against 0.5179 mV, every decision's OUT - VREF within
   4 uV, the hand-back error 0.0129 against 0.0132. `filter` at ss: -0.3474 against -0.3444 dB at
@@ -127,15 +139,22 @@ The `filter` deck (10, 5 and 40 kHz at 1 Vpp, calibration idle) at the five cros
   on again, with the mirror node XA moving 50 mV in the last 10 ns step.
 - Attempt 14, windows of 300 ns after each edge: ff_hot_low and ss_hot completed; ff_cold
   stopped at 379.32 us, 315 ns after a CLK rise, just past the window.
-- Attempt 15, a breakpoint every 20 ns through the whole period: ff_cold and ss_fast_passives
-  complete (main_all +0.131 and +0.156 dB). This is the guide of the decks with a tone
-  (`benches/time_steps_tone.inc`); `response` has the strobe window as well
-  (`benches/time_steps_both.inc`). It costs 1590 CPU s a `filter` run at the crossing corners,
-  against 1170 with the 300 ns windows (two to nine runs at once). The `cal` decks keep the
-  strobe guide, since IN sits at VREF and the OTAs barely slew there.
+- Attempt 15, a breakpoint every 20 ns through the whole period: all five corners complete.
+  main_all reads +0.131 dB at ff_cold, +0.156 at ss_fast_passives, +0.128 at ff_hot_low, +0.068
+  at ss_hot and +0.254 at ff_slow_passives; gain_5k -0.023 to -0.044 dB, atten_40k 45.61 to
+  46.12 dB. This is the guide of the decks with a tone (`benches/time_steps_tone.inc`);
+  `response` has the strobe window as well (`benches/time_steps_both.inc`). It costs 1590 CPU s
+  a `filter` run at the crossing corners, against 1170 with the 300 ns windows (two to nine runs
+  at once). The `cal` decks keep the strobe guide, since IN sits at VREF and the OTAs barely slew
+  there.
 
 ## Where the time goes
-- At tt the 200 us deck ran 2.7 Newton iterations a time point, and 81% of the time went to
-  loading the matrix: 436 PSP103 devices (146 of them in the extracted int1, one per drawn
-  finger and dummy), at about 2 ms an iteration. Speed now rests on fewer devices or fewer time
-  points in the switching windows, and every change there has moved where the transient stops.
+- The `cal` deck of sample 1 at tt and at ss, two runs on the 8 cores and nothing else (decks of
+  commit 486d091): 873 and 875 CPU s for 1.12 ms, 13.0 CPU minutes per simulated ms at both
+  corners. 682170 and 688385 Newton iterations over 222505 and 225725 accepted time points (about
+  400 a clock period, 2.9 iterations a point, 5.5% of the points rejected), and 80% of the time
+  in the matrix load: 326 PSP103 devices at 1.05 ms an iteration.
+- Before attempt 12 the whole IP cost about 17 CPU minutes per simulated ms at tt and 30 to 34
+  at ss, with 436 devices and Sparse. KLU removed the ss penalty, and the merged int1 cut the
+  load per iteration. The time points a period hardly moved (397 against about 416): the 10 ns
+  step limit sets about 150 of them, and the strobe window's 10 ns breakpoints most of the rest.
