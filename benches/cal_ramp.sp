@@ -7,6 +7,9 @@ whole IP: power-up calibration with EN high through a 1 ms supply ramp
 * but the circuit itself. This overrides the harness's 100 us ramp.
 .param tramp=1m
 
+* The converter holds OUT once a period, so the residual is read from 20 holds in 40 us.
+.param conv_period=2u
+
 * ENABLE rises with the logic supply, through 1 kOhm
 ven ens 0 pwl(0 0 {tramp} {vddd})
 ren ens en 1k
@@ -16,10 +19,10 @@ vins ins 0 pwl(0 0 {tramp} {vdd/2})
 rin ins in 10k
 
 .control
-save out vref done en xdut.biasok
-tran 0.1u 1.62m 0 10n
+save out vref done en xdut.biasok sample track
+tran 0.1u 1.8m 0 10n
 set wr_singlescale
 set wr_vecnames
-wrdata cal_ramp.data v(out) v(vref) v(done) v(en) v(xdut.biasok)
+wrdata cal_ramp.data v(out) v(vref) v(done) v(en) v(xdut.biasok) v(sample) v(track)
 .endc
 .end

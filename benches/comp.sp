@@ -1,5 +1,5 @@
 comp trip point, resolution time, kickback and supply current
-xc inp inn strobe en outp vbp vbn vdda 0 comp
+xc inp inn track strobe en outp vbp vbn vdda 0 comp
 xb vbp vbpc vbnc vbn iref biasok vddb 0 bias_cgm
 vddb vddb 0 {vdd}
 vam iref dac 0
@@ -15,13 +15,18 @@ cinp inp 0 0.4p
 rinn cm inn 1k
 cinn inn 0 0.4p
 
-* STROBE (PH1B) RISES AT 1, 3, 5 us ..., EN RISES AT 10 us
+* TRACK (PH1) AND STROBE (PH2) OF A 2 us CLOCK, EN RISES AT 10 us
+* CLK rises at every even us. TRACK is high from 140 ns after the rise to 20 ns after the fall,
+* and STROBE from 100 ns after the fall to 10 ns after the next rise, as the clock generator's
+* PH1 and PH2 are. TRACK starts high, so the trip search below starts tracking.
 * From EN the tail charges the pair's well for about 3 us and the preamplifier then settles with
-* its 6 us time constant, so the low decision at 31 us comes 21 us after EN.
-* The strobes from 33 to 51 us are left out, so the preamplifier settles on +1 mV for five of its
-* time constants before the strobe at 53 us, and that strobe overturns the low decision of 31 us.
-vclk clk 0 pulse(0 {vdd} 1u 5n 5n 995n 2u)
-vgate gate 0 pwl 0 {vdd} 32u {vdd} 32.01u 0 52u 0 52.01u {vdd}
+* its 6 us time constant, so the low decision at 31.1 us comes 21 us after EN.
+* The strobes from 33.1 to 51.1 us are left out, so the preamplifier settles on +1 mV for five of
+* its time constants before the strobe at 53.1 us, and that strobe overturns the low decision.
+vtrack trksrc 0 pulse({vdd} 0 1.02u 5n 5n 1.12u 2u)
+rtrack trksrc track 1k
+vclk clk 0 pulse(0 {vdd} 1.1u 5n 5n 0.905u 2u)
+vgate gate 0 pwl 0 {vdd} 32.05u {vdd} 32.06u 0 52.5u 0 52.51u {vdd}
 bstb stbsrc 0 v=v(clk)*v(gate)/{vdd}
 rstb stbsrc strobe 1k
 ven ensrc 0 pwl 0 0 10u 0 10.005u {vdd}
@@ -37,7 +42,7 @@ save v(vdda) v(inp) v(inn) v(srcp) v(cm) v(strobe) v(outp) v(xc.ckb) i(vdda)
 tran 2n 60u
 let vh=0.5*v(vdda)[0]
 
-* resolution: from the latch leaving reset at 53 us to OUTP, on +1 mV after a low decision
+* resolution: from the latch leaving reset at 53.1 us to OUTP, on +1 mV after a low decision
 meas tran t_strobe when v(strobe)=vh rise=1 td=52.5u
 meas tran t_latch when v(xc.ckb)=vh fall=1 td=52.5u
 meas tran t_out when v(outp)=vh rise=1 td=52.5u
@@ -88,7 +93,7 @@ while trial < 10
     end
   end
   alter @vdiff[pwl] = [ 0 $&x 1 $&x ]
-  tran 2n 3.3u 0 2n
+  tran 2n 3.5u 0 2n
   let last=length(v(outp))-1
   let high=v(outp)[last] gt 0.5*v(vdda)[last]
   echo "trial $&trial input $&x V decision $&high"

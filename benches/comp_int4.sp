@@ -2,11 +2,11 @@ comp behind the real int4: trip point against OUT at the strobe, VREF through 1 
 .include spice/int4.spice
 
 * The comparator sees OUT as the calibration does: int4 holds OUT in PH1 and integrates in PH2,
-* the converter tracks OUT through 1 kOhm into 5 pF, VREF comes through 1 kOhm, and the strobe's
-* kickback lands on both. X3, int3's output, comes from a source that ramps slowly up and back
-* down across VREF; int4 is a lossy integrator with a DC gain of 1 from X3, so OUT follows X3
-* and crosses the trip point on the way up and on the way down. benches/post.py reads the
-* decisions against OUT - VREF at each strobe.
+* the converter tracks OUT through 1 kOhm into 5 pF, VREF comes through 1 kOhm, and the
+* comparator's input switches and strobes kick both. X3, int3's output, comes from a source that
+* ramps slowly up and back down across VREF; int4 is a lossy integrator with a DC gain of 1 from
+* X3, so OUT follows X3 and crosses the trip point on the way up and on the way down.
+* benches/post.py reads the decisions against OUT - VREF at each strobe.
 
 * Trapezoidal integration, KLU, a 10 ns step cap and the strobe guide after each CLK edge, as in
 * the whole-IP decks where the comparator strobes.
@@ -36,9 +36,9 @@ vx3 x3s 0 pwl(0 0 20u {vdd/2} 20.1u {vdd/2-6m} 150u {vdd/2-6m} 550u {vdd/2+6m} 5
 + 970u {vdd/2-6m})
 rx3 x3s x3 100
 
-* COMPARATOR, enabled once the supply is up; it evaluates while PH1 is low
+* COMPARATOR, enabled once the supply is up; it tracks in PH1 and evaluates in PH2
 ven en 0 pwl(0 0 20u {vdd})
-xcomp out vref ph1b en cmpa vbp vbn vdda 0 comp
+xcomp out vref ph1 ph2 en cmpa vbp vbn vdda 0 comp
 ccmpa cmpa 0 10f
 
 * WIRE LOADS, as in sieve_core
@@ -53,8 +53,9 @@ cw_ph2b ph2b 0 80f
 cw_ph2d ph2d 0 80f
 cw_ph2db ph2db 0 80f
 
-* CONVERTER: 5 pF behind 1 kOhm, tracking 1 us in every 10 us
-vtrack track 0 pulse(0 1 0.3u 5n 5n 1u 10u)
+* CONVERTER: 5 pF behind 1 kOhm, tracking from 300 ns after CLK rises to 20 ns before it falls,
+* once every 10 us, as in benches/whole_ip.inc
+vtrack track 0 pulse(0 1 1.3u 5n 5n 0.675u 10u)
 rconv out convin 1k
 sconv convin sample track 0 converter
 csample sample 0 5p

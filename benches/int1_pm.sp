@@ -55,7 +55,8 @@ rdc1 x1 vg1 1g
 rdc2 x2 vg2 1g
 rdc3 x3 vg3 1g
 rdc4 out vg4 1g
-xcomp out vref 0 hi cmpa vbp vbn vdda 0 comp
+* The comparator tracks OUT in both phases, because its held inputs have no DC level.
+xcomp out vref hi 0 hi cmpa vbp vbn vdda 0 comp
 
 * CONVERTER
 cout out 0 {phase == 1 ? 0.1p : 1e-18}

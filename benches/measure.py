@@ -98,3 +98,23 @@ def wrong_decisions(inputs, decisions, margin, trip_limit):
                        + np.count_nonzero((inputs - trip < -margin) & decisions) for trip in candidates])
     best = candidates[counts == counts.min()]
     return int(counts.min()), float((best.min() + best.max()) / 2)
+
+
+def held_samples(time, track, value, start, stop, minimum):
+    """The value held at the end of each track window (track falling through 0.5) in [start, stop]."""
+    holds = crossings(time, track, 0.5, rising=False)
+    holds = holds[(holds >= start) & (holds <= stop)]
+    if holds.size < minimum:
+        raise MeasureError(f"{holds.size} track windows end between {start * 1e6:.1f} and {stop * 1e6:.1f} us,"
+                           f" at least {minimum} needed")
+    if holds[-1] + 50e-9 > time[-1]:
+        raise MeasureError("the last hold lies at the end of the waveform")
+    return np.interp(holds + 50e-9, time, value)
+
+
+def decision_margins(inputs, decisions, trip):
+    """Each input's distance from the trip point, positive where the decision agrees with its sign."""
+    inputs, decisions = np.asarray(inputs, float), np.asarray(decisions, bool)
+    if inputs.size == 0 or inputs.size != decisions.size or not np.all(np.isfinite(inputs)) or not math.isfinite(trip):
+        raise MeasureError("no decisions, or inputs and decisions of unequal length")
+    return np.where(decisions, inputs - trip, trip - inputs)

@@ -3,15 +3,15 @@ ota_fc and ota_fc4 open loop, loop margins, noise and swing
 * BENCH BIAS
 * bias_cgm with the load that it carries in sieve_core: four OTAs, one of them the OTA under
 * test, the comparator and the trim DAC at its mid code on OTA1's folds, crossed as in
-* sieve_core. The other OTAs are followers at the common mode. The comparator is enabled with
-* its latch in reset, as while calibrating, so its tail draws on VBP.
+* sieve_core. The other OTAs are followers at the common mode. The comparator is enabled and
+* tracking with its latch in reset, as while calibrating, so it loads VBP and VBN as then.
 .subckt bias_ota1 vbp vbpc vbnc vbn cm vdda
 xbias vbp vbpc vbnc vbn iref biasok vdda 0 bias_cgm
 xdac iref vdda 0 0 0 0 0 foldb folda vdda 0 trim_dac
 xo1 cm d1 d1 vbp vbpc vbnc vbn folda foldb vdda 0 ota_fc
 xo2 cm d2 d2 vbp vbpc vbnc vbn fa2 fb2 vdda 0 ota_fc
 xo4 cm d4 d4 vbp vbpc vbnc vbn fa4 fb4 vdda 0 ota_fc4
-xcomp cm cm 0 vdda cmpa vbp vbn vdda 0 comp
+xcomp cm cm vdda 0 vdda cmpa vbp vbn vdda 0 comp
 .ends
 
 .subckt bias_ota4 vbp vbpc vbnc vbn cm vdda
@@ -20,7 +20,7 @@ xdac iref vdda 0 0 0 0 0 foldb folda vdda 0 trim_dac
 xo1 cm d1 d1 vbp vbpc vbnc vbn folda foldb vdda 0 ota_fc
 xo2 cm d2 d2 vbp vbpc vbnc vbn fa2 fb2 vdda 0 ota_fc
 xo3 cm d3 d3 vbp vbpc vbnc vbn fa3 fb3 vdda 0 ota_fc
-xcomp cm cm 0 vdda cmpa vbp vbn vdda 0 comp
+xcomp cm cm vdda 0 vdda cmpa vbp vbn vdda 0 comp
 .ends
 
 * OPEN LOOP TEST CELLS

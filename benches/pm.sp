@@ -46,8 +46,10 @@ rdc1 X1 VG1 1g
 rdc2 X2 VG2 1g
 rdc3 X3 VG3 1g
 rdc4 OUT VG4 1g
-* The comparator is enabled with its latch in reset, as while calibrating, so its tail draws on VBP.
-xcomp OUT VREF 0 HI CMPA VBP VBN VDDA 0 comp
+* The comparator is enabled with its latch in reset, as while calibrating, so it loads VBP and
+* VBN as then. It tracks OUT in both ladders, because its held inputs have no DC level, so in
+* PH2 OUT carries its hold capacitors and input gates, which the IP's OUT does not.
+xcomp OUT VREF HI 0 HI CMPA VBP VBN VDDA 0 comp
 
 * STATED STATE
 * ngspice starts every operating point from zero, and the kit's PSP103 has no Newton limiting:
@@ -55,8 +57,7 @@ xcomp OUT VREF 0 HI CMPA VBP VBN VDDA 0 comp
 * From these nodesets each op converges directly. Each level must hold within tens of mV, so the
 * DAC's unit gate has its temperature term (0.1 V off failed at ss), and the inverters that the
 * code drives are left free. The comparator's set-reset latch has no set input while the latch
-* is in reset and settled at its metastable point in some corners, so Q is given low. Its tail
-* switch node (TS) floats between two off devices and is left free.
+* is in reset and settled at its metastable point in some corners, so Q is given low.
 .nodeset v(vg1)={vdd/2} v(vg2)={vdd/2} v(vg3)={vdd/2} v(vg4)={vdd/2}
 .nodeset v(x1)={vdd/2} v(x2)={vdd/2} v(x3)={vdd/2} v(out)={vdd/2}
 .nodeset v(xi1.plate)={vdd/2} v(xi1.inm)={vdd/2} v(xi1.l_in)={vdd/2}
@@ -94,8 +95,10 @@ xcomp OUT VREF 0 HI CMPA VBP VBN VDDA 0 comp
 * comparator
 .nodeset v(xcomp.q)=0 v(xcomp.qb)={vdd} v(xcomp.outb)={vdd}
 .nodeset v(xcomp.tail)={vdd/2 + 0.68 - 1.8m*(celsius - 27)} v(xcomp.dm)=1.08 v(xcomp.dp)=1.08
-.nodeset v(xcomp.sw)={vdd} v(xcomp.enb)=0 v(xcomp.ckb)={vdd} v(xcomp.ng)=0 v(xcomp.ls)=0
+.nodeset v(xcomp.sw)={vdd} v(xcomp.enb)=0 v(xcomp.ckb)={vdd} v(xcomp.ng)=0 v(xcomp.ls)=0.1
 .nodeset v(xcomp.x1)=0 v(xcomp.x2)=0 v(xcomp.oa)=0 v(xcomp.ob)=0 v(xcomp.sa)={vdd} v(xcomp.sb)={vdd}
+.nodeset v(xcomp.hp)={vdd/2} v(xcomp.hn)={vdd/2}
+.nodeset v(xcomp.lg)={level_vbp} v(xcomp.ln)={vdd - 1.0}
 .ends
 
 * CODE

@@ -8,16 +8,18 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import (MeasureError, column, crossings, first_crossing, mean_between, read_wrdata,  # noqa: E402
-                     tone, worst, wrong_decisions)
+from measure import (MeasureError, column, crossings, decision_margins, first_crossing, held_samples,  # noqa: E402
+                     mean_between, read_wrdata, tone, worst, wrong_decisions)
 
 IDEAL_5K_DB = 20 * math.log10(1 / math.sqrt(1 + 0.5 ** 8))
 IDEAL_10K_DB = 20 * math.log10(1 / math.sqrt(2))
 CLOCK = 2e-6
 DECISIONS = (80, 144, 208, 272, 336)   # cycles from the end of INT_RESET to each bit's decision, MSB first
+CHECK_DECISION = 400                   # the one-code check after bit 0
+CMP_LATENCY = 2                        # cycles of the logic's synchroniser ahead of each decision
 
 # tone schedules: frequency, start and stop of the measured window
-RESPONSE_TONE = (10e3, 1.1e-3, 1.2e-3)                                   # benches/response.sp
+RESPONSE_TONE = (10e3, 1.21e-3, 1.31e-3)                                  # benches/response.sp
 FILTER_TONES = {"10k": (10e3, 0.35e-3, 0.55e-3), "5k": (5e3, 0.75e-3, 0.95e-3),
                 "40k": (40e3, 1.25e-3, 1.35e-3)}                        # benches/filter.sp
 DECISION_MARGIN_MV = 1.0
@@ -25,7 +27,9 @@ TRIP_LIMIT_MV = 3.0     # the comparator's own trip point, within about four sig
 STEADY_STROBES = 15
 STEADY_MV = 0.5
 SETTLE_SPAN = 300e-9   # OUT's change over the last 300 ns of PH1 bounds its settling error at the strobe
-RESIDUAL_AFTER_DONE = (40e-6, 60e-6)
+RESIDUAL_AFTER_DONE = (40e-6, 80e-6)
+CONVERTER_SAMPLES = 20     # the converter holds OUT once a period in the calibration decks
+DECISION_ERROR_MV = 0.3
 HANDBACK_AFTER_STEP = (200e-6, 220e-6)   # about five envelopes of the slowest pole pair
 HANDBACK_STEP_MV = 10.0                    # IN's rise that marks the step
 LADDER_DC_GAIN = 1.0
@@ -68,45 +72,75 @@ def cal(columns):
     figures = {"done_us": (t_done - t_en) * 1e6, "biasok_us": t_bias * 1e6}
 
     # OFFSET AT EACH BIT'S DECISION
-    for bit, cycles in zip((4, 3, 2, 1, 0), DECISIONS):
-        decision = t_reset_end + cycles * CLOCK
-        figures[f"decision_bit{bit}_mv"] = mean_between(time, offset, decision - 4e-6, decision)
+    decision_times = [t_reset_end + cycles * CLOCK for cycles in DECISIONS + (CHECK_DECISION,)]
+    names = ("bit4", "bit3", "bit2", "bit1", "bit0", "check")
+    for name, decision in zip(names, decision_times):
+        figures[f"decision_{name}_mv"] = mean_between(time, offset, decision - 4e-6, decision)
+
+    # WHAT THE CONVERTER SEES
+    # The converter holds OUT at the end of each track window. offset_before takes the last 20
+    # holds before the MSB decision (40 us, while about 5% of the offset still settles from the
+    # reset, so it reads a few percent low) and offset_after the 20 holds of the residual window.
+    held = (column(columns, "v(sample)") - vref) * 1e3
+    track = column(columns, "v(track)")
+    msb = decision_times[0]
+    before = held_samples(time, track, held, msb - CONVERTER_SAMPLES * CLOCK, msb, CONVERTER_SAMPLES)
 
     # The MSB trial holds the mid code and the bit-3 trial lies eight steps away, so their
     # difference gives the step. The half-step cell lifts OUT by half of it while CAL is high.
-    # The MSB decision comes 160 us after the reset, when about 2% of the offset is still
-    # settling, so offset_before reads about 2% low.
     figures["trim_step_mv"] = abs(figures["decision_bit3_mv"] - figures["decision_bit4_mv"]) / 8
-    figures["offset_before_mv"] = abs(figures["decision_bit4_mv"] - figures["trim_step_mv"] / 2)
+    figures["offset_before_mv"] = abs(np.mean(before) - figures["trim_step_mv"] / 2)
+    figures["offset_before_mean_mv"] = abs(figures["decision_bit4_mv"] - figures["trim_step_mv"] / 2)
     after_done = (t_done + RESIDUAL_AFTER_DONE[0], t_done + RESIDUAL_AFTER_DONE[1])
-    figures["offset_after_mv"] = abs(mean_between(time, offset, *after_done))
+    figures["offset_after_mv"] = abs(np.mean(held_samples(time, track, held, *after_done, CONVERTER_SAMPLES)))
+    figures["offset_after_mean_mv"] = abs(mean_between(time, offset, *after_done))
 
     # DECISIONS AGAINST THE INPUT
     # Every strobe (PH1 falling while CAL is high, after the reset) against OUT - VREF over the
-    # 200 ns before it; CMP is read 800 ns later. The preamplifier follows OUT with a time
-    # constant of several us, so only strobes after 15 periods of a steady OUT are judged, each
-    # against the mean of those 15 periods.
+    # 200 ns before it; CMP is read 800 ns later. Only strobes after 15 periods of a steady OUT are
+    # judged, each against the mean of those 15 periods, and a trip point of the comparator's own
+    # is fitted to them.
     t_cal = first_crossing(time, column(columns, "v(xdut.cal)"), vddd / 2, after=t_en)
     strobes = crossings(time, column(columns, "v(xdut.xcore.ph1)"), vdd / 2, rising=False)
     strobes = strobes[(strobes > max(t_cal, t_reset_end) + 2e-6) & (strobes < t_done - 1e-6)]
     if strobes.size < 100:
         raise MeasureError(f"only {strobes.size} strobes between the reset and DONE")
     sampled = np.array([mean_between(time, offset, t - 200e-9, t) for t in strobes])
-    decisions = np.interp(strobes + 800e-9, time, column(columns, "v(xdut.cmp)")) > vddd / 2
+    comparator = column(columns, "v(xdut.cmp)")
+    decisions = np.interp(strobes + 800e-9, time, comparator) > vddd / 2
     windows = np.lib.stride_tricks.sliding_window_view(sampled, STEADY_STROBES)
     steady = np.ptp(windows, axis=1) <= STEADY_MV
     if np.count_nonzero(steady) < 50:
         raise MeasureError(f"only {np.count_nonzero(steady)} strobes follow a steady OUT")
-    figures["wrong_decisions"], figures["comp_trip_mv"] = wrong_decisions(
-        windows.mean(axis=1)[steady], decisions[STEADY_STROBES - 1:][steady], DECISION_MARGIN_MV, TRIP_LIMIT_MV)
+    judged = (windows.mean(axis=1)[steady], decisions[STEADY_STROBES - 1:][steady])
+    figures["wrong_decisions"], figures["comp_trip_mv"] = wrong_decisions(*judged, DECISION_MARGIN_MV, TRIP_LIMIT_MV)
+    _, figures["decision_trip_mv"] = wrong_decisions(*judged, 0.0, TRIP_LIMIT_MV)
     figures["strobes_judged"] = np.count_nonzero(steady)
     figures["out_settle_uv"] = 1e3 * max(abs(np.interp(t, time, offset) - np.interp(t - SETTLE_SPAN, time, offset))
                                          for t in strobes)
 
+    # MARGIN OF EACH SEARCH DECISION
+    # The logic reads CMP through its synchroniser two clock cycles before each decision, so the
+    # strobe behind a decision is the last one before that read. The margin is OUT - VREF at that
+    # strobe less the trip point that best separates the judged strobes (no margin allowed, so
+    # OUT's slow passes across the trip after each code change pin it down), positive where the
+    # decision went the right way.
+    reads = np.array(decision_times) - CMP_LATENCY * CLOCK - 300e-9
+    behind = np.searchsorted(strobes, reads) - 1
+    if np.any(behind < 0):
+        raise MeasureError("a search decision has no strobe before it")
+    margins = decision_margins(sampled[behind], np.interp(reads, time, comparator) > vddd / 2,
+                               figures["decision_trip_mv"])
+    for name, margin in zip(names, margins):
+        figures[f"margin_{name}_mv"] = float(margin)
+    figures["decision_errors"] = int(np.count_nonzero(margins < -DECISION_ERROR_MV))
+
     # SIGNAL PATH AFTER DONE
-    # A step on IN after DONE must reach OUT with the ladder's DC gain.
+    # A step on IN after DONE must reach OUT with the ladder's DC gain. The input mux's charge
+    # kicks IN by about 11 mV for a few ns when CAL falls, so the step is looked for only from the
+    # residual window on.
     source = column(columns, "v(in)")
-    t_step = first_crossing(time, source, vdd / 2 + HANDBACK_STEP_MV * 1e-3, after=t_done)
+    t_step = first_crossing(time, source, vdd / 2 + HANDBACK_STEP_MV * 1e-3, after=after_done[0])
     if t_step < after_done[1]:
         raise MeasureError(f"IN steps at {t_step * 1e6:.1f} us, inside the residual window after DONE")
     settled = (t_step + HANDBACK_AFTER_STEP[0], t_step + HANDBACK_AFTER_STEP[1])
@@ -125,11 +159,13 @@ def cal_ramp(columns):
     offset = (column(columns, "v(out)") - column(columns, "v(vref)")) * 1e3
     t_bias = first_crossing(time, column(columns, "v(xdut.biasok)"), vddd / 2)
     t_done = first_crossing(time, column(columns, "v(done)"), vddd / 2, after=t_bias)
-    window = (t_done + 40e-6, t_done + 60e-6)
+    window = (t_done + RESIDUAL_AFTER_DONE[0], t_done + RESIDUAL_AFTER_DONE[1])
     if time[-1] < window[1]:
         raise MeasureError(f"the run ends at {time[-1] * 1e6:.0f} us, before the window after DONE")
+    held = (column(columns, "v(sample)") - column(columns, "v(vref)")) * 1e3
+    holds = held_samples(time, column(columns, "v(track)"), held, *window, CONVERTER_SAMPLES)
     return {"biasok_us": t_bias * 1e6, "done_after_biasok_us": (t_done - t_bias) * 1e6,
-            "offset_after_mv": abs(mean_between(time, offset, *window))}
+            "offset_after_mv": abs(float(np.mean(holds))), "offset_after_mean_mv": abs(mean_between(time, offset, *window))}
 
 
 # benches/comp_int4.sp: OUT rises across VREF, then falls back
@@ -155,10 +191,10 @@ def best_threshold(inputs, decisions):
 def comp_int4(columns):
     """Trip point of the comparator against OUT - VREF at its strobes, behind the real int4.
 
-    Each strobe (PH1 falling) is judged against OUT - VREF over the 200 ns before it, and its
-    decision is read 800 ns later. The trip point is found on the rising ramp and on the falling
-    one, and their mean is the trip point. trip_period_mv does the same against OUT averaged over
-    the whole period before the strobe, as the preamplifier (6 us time constant) sees it. Near
+    Each hold (PH1 falling, where the comparator's input switches open) is judged against
+    OUT - VREF over the 200 ns before it, and its decision is read 800 ns later. The trip point is
+    found on the rising ramp and on the falling one, and their mean is the trip point.
+    trip_period_mv does the same against OUT averaged over the whole period before the hold. Near
     the trip point the decisions may alternate (the set-reset latch's load leans each decision
     away from the last); the count of decisions that disagree with the best trip point on each
     ramp is printed beside it."""

@@ -13,8 +13,8 @@ rin ins in 10k
 
 .control
 save out in vref done vdda#branch
-tran 0.1u 1.2m 0 10n
-meas tran iavg avg vdda#branch from=1.1m to=1.2m
+tran 0.1u 1.31m 0 10n
+meas tran iavg avg vdda#branch from=1.21m to=1.31m
 let idd = -iavg*1e6
 echo "idd_ua = $&idd"
 set wr_singlescale

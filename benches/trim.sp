@@ -33,10 +33,11 @@ vos1 vos1p vref 0
 vos2 vos2p vref 0
 vos3 vos3p vref 0
 vos4 vos4p vref 0
-* The comparator's EN is CAL, as in sieve_core: off while the code is swept with CAL low (its tail
-* held at VSSA), on with its latch in reset for the sweep with CAL high, its tail then drawing on
-* VBP. Held enabled through both sweeps, as before, the operating point failed at ss.
-xcomp out vref 0 cal cmpa vbp vbn vdda 0 comp
+* The comparator's EN is CAL, as in sieve_core: off while the code is swept with CAL low, on with
+* its latch in reset for the sweep with CAL high. TRACK is CAL, so its hold capacitors follow OUT
+* and VREF at DC. Held enabled through both sweeps, an older comparator found no operating point
+* at ss.
+xcomp out vref cal 0 cal cmpa vbp vbn vdda 0 comp
 
 emx1 mx1 vref vref x1 1
 emx2 mx2 vref vref x2 1

@@ -31,8 +31,11 @@ rclk clks clk 1k
 * DEVICE UNDER TEST
 xdut in vref out clk en done vdda vddd 0 sieve
 
-* CONVERTER: 5 pF behind 1 kOhm, tracking 1 us in every 10 us
-vtrack track 0 pulse(0 1 0.3u 5n 5n 1u 10u)
+* CONVERTER: 5 pF behind 1 kOhm, tracking in every conv_period
+* It tracks from 300 ns after CLK rises, once PH1 has begun at every corner, and holds 20 ns
+* before CLK falls, where int4 holds OUT settled. The calibration decks sample every period.
+.param conv_period=10u
+vtrack track 0 pulse(0 1 1.3u 5n 5n 0.675u {conv_period})
 rconv out convin 1k
 sconv convin sample track 0 converter
 csample sample 0 5p

@@ -130,9 +130,9 @@ Second review
    * - S5
      - The trim's weight drifts with temperature (+-20%), so a code found cold is wrong hot.
      - up to 6 mV with DONE high
-     - Not fixed: the step tracks the input pair's weak-inversion gm. The port table must state
-       the temperature change after which EN is toggled.
-     - Open, listed (``trim_drift``); see G5.
+     - The step still tracks the input pair's weak-inversion gm. Measured: about 4.7 uV/K for
+       each code away from 16; EN should be toggled after 30 K of change.
+     - ``trim_drift`` row; the step's spread listed (``trim_step_temperature``); see G5.
 
 Review of the first cut
 -----------------------
@@ -239,10 +239,8 @@ Review of the first cut
        -0.344 dB with the estimates (``signoff sim ... filter --corner ss``, extracted int1, a
        copy with ``tools/intgen.py``'s loads raised; not committed).
      - blocks main_all at ss once int2 to int4 are drawn like int1
-     - Open: the settling at ss (a folded cascode that slews at its sink current, see
-       ``ota_current``) has to gain about 0.2 dB of margin, or int2 to int4 be drawn with less
-       wiring on VG than int1 (each has fewer capacitor units).
-     - Listed (``wire_load_estimates``); ``doc/failures.md``.
+     - Fold clamps on OTA2 to OTA4 and the drawn loads in ``tools/intgen.py``; see G4.
+     - ``filter`` at every corner; fixed (G4).
 
 Review of the landed circuit
 ----------------------------
@@ -262,35 +260,63 @@ Review of the landed circuit
        2.60 mV left (0.44 mV before trim). ``cal_wrong_decisions`` skips strobes within 1 mV of
        the trip point.
      - costs offset_after where the offset is small, the most likely case
-     - Open: the cause, a search that survives one close decision, the margin of each search
-       decision as a row.
-     - Listed (``close_msb_decision``).
+     - After bit 0 the search holds one code more, the code above a kept bit 0 or the code
+       below a dropped one, for 64 cycles, and moves back by one code if OUT is below VREF there.
+       A close decision the wrong way leaves the search on the code next to the right one, so
+       the check recovers it. DONE comes 837 us after EN (416 cycles). The review's draw is not
+       in CI's set and was not rerun, so the cause of its decision is not traced; the two
+       mechanisms that could move a decision by about a millivolt, the period mean (G2) and the
+       bias kick (G3), are removed.
+     - ``logic_bench``: a wrong MSB decision each way at the mid code, a wrong bit-2 decision, and
+       a wrong check decision, which costs one code. ``cal_decision_errors`` (the margin of each
+       of the six decisions against the trip point that best separates the run's strobes, none
+       wrong by more than 0.3 mV) at every corner over the 8 samples. Fixed.
    * - G2
      - The preamplifier averages OUT over about three periods; at ff the mean sits 1.77 mV above
        the held value that a converter samples (``comp_int4_trip`` -1.30 mV).
      - the converter reads about 1.8 mV off at ff
-     - Open: the comparator judges OUT where the converter samples it; ``offset_after`` read as
-       the converter sees OUT.
-     - ``comp_int4_trip`` (listed).
+     - The comparator tracks OUT in PH1 through a matched switch pair into 0.25 pF on each input,
+       holds from PH1's fall and evaluates in PH2, so it judges the value the converter samples
+       and loads OUT only in PH1 while CAL is high. The whole-IP decks' converter tracks from
+       300 ns after CLK rises to 20 ns before it falls, and the calibration decks sample every
+       period. ``offset_after`` and ``offset_before`` are the mean of 20 converter holds; the
+       mean of OUT is printed beside them.
+     - ``comp_int4_trip`` -0.06, -0.03 and -0.12 mV at tt, ss and ff; ``comp_int4_trip_period``
+       -0.09 to -0.14 mV (schematic). ``offset_after`` in ``cal`` at every corner. Fixed.
    * - G3
      - The latch's tail source switches on VBP: 51.6 mV peak to peak on VBP while strobing at tt,
        11.5 uA on the OTAs' supply, 3.0 mV on VREF; int1's held value moves 0.21 mV.
      - disturbs the ladder during every decision
-     - Open: the latch fed from its own filtered leg, a VBP ripple row.
-     - Listed (``vbp_ripple``).
+     - The latch's 3 uA source has its own mirror leg from one VBN unit, with 0.5 pF on its gate,
+       and feeds the tail directly while EN is high; in reset a weak device on CKB sinks it. VBP
+       and VBN see only gates. The latch evaluates in PH2, away from PH1's sampling edge. The
+       comparator draws 3.7 uA while CAL is high (0.5 uA planned), none after DONE.
+     - ``vbp_ripple`` at every corner: 0.011 mV peak to peak (at most 1; the landed comparator
+       in the same deck 51.8 mV). Fixed.
    * - G4
      - ``main_all`` at ss is -0.344 dB with 10 fF estimates on VG, -0.5004 dB with int1's drawn
        loads on int2 to int4.
      - blocks main_all once int2 to int4 are drawn
-     - Open: drawn-like estimates, and 0.15 dB of margin back without more OTA current.
-     - See F11 (``wire_load_estimates``).
+     - int2 to int4 carry int1's drawn loads (VG 190 fF, VG to the top plate 70 fF, the plate
+       70 fF, each switched node 90 fF, the output 75 fF). The settling at ss was lost to a fold
+       that left the pair out of saturation (tail above sink), so OTA2 to OTA4 get a PMOS clamp
+       on each folding node; no OTA current is added.
+     - ``main_all`` at ss -0.161 dB, tt +0.175, ff +0.101 (``signoff sim`` of ``filter``,
+       extracted int1); ``pm_int2`` to ``pm_int4`` at least 78.6 deg at every corner. Fixed.
    * - G5
      - The trim step follows absolute temperature (0.33%/K): about 6 mV off at 85 C for a part
        trimmed at -40 C with 11 mV of offset (an estimate).
      - up to 6 mV with DONE high
-     - Open: measure on transistors, list, state in the datasheet; a step stable within 10% is
-       the better fix.
-     - See S5 (``trim_drift``).
+     - Measured on transistors. The whole IP with CI's mismatch sample 3 (the largest offset
+       before trim), its code held by fixed sources in the cal deck's own netlist: calibrated at
+       ss and -40 C on code 20, OUT - VREF moves from -0.41 to -2.74 mV at 85 C (18.7 uV/K);
+       calibrated at ff and 85 C on code 19, from -0.30 to +1.47 mV at -40 C. Each code away from
+       16 adds about 4.7 uV/K, so a part at the edge of the trim range keeps 4 mV for about 36 K,
+       and EN should be toggled after 30 K of change. A step from VREF across rppd less a share
+       of IREF stayed within 4% over the range in a sketch with ideal elements; not built.
+     - ``trim_drift`` (the code found at the corner, held from -40 to 85 C in the ladder at DC,
+       8 samples at ss and ff): at most 1.61 mV of drift in CI's set. The step's own spread
+       (-22 to +21%) is listed (``trim_step_temperature``).
    * - G6
      - The pending list was not true: ``pm`` at ss failed its operating point for int1 at code 0
        (gmin and source stepping failed, "trouble with node vrefa"), not a time-out;

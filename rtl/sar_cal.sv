@@ -13,12 +13,17 @@ module sar_cal (
     localparam logic [4:0] MID_CODE = 5'd16;
     localparam int CLEAR_CYCLES = 16;     // integrator reset
     localparam int SETTLE_CYCLES = 16;    // mid code after the reset, before the MSB trial
-    localparam int TRIAL_CYCLES = 64;     // wait for each bit, from its trial code to its decision
+    localparam int TRIAL_CYCLES = 64;     // wait for each bit and for the check, from its code to its decision
 
-    // 352 cycles in all. The MSB trial keeps the mid code, so the ladder settles from the reset
+    // 416 cycles in all. The MSB trial keeps the mid code, so the ladder settles from the reset
     // for 80 cycles before the first decision.
+    //
+    // A close decision that goes the wrong way leaves the search on the code next to the right one,
+    // at the edge of the range it was left with (a low MSB on a part that wants 16 ends on 15). The
+    // check holds the code on the other side of the last decision and moves back by one code when
+    // OUT is below VREF there, so one such decision costs nothing.
 
-    typedef enum logic [2:0] {IDLE, CLEAR, SETTLE, SEARCH, FINISHED} state_t;
+    typedef enum logic [2:0] {IDLE, CLEAR, SETTLE, SEARCH, CHECK, FINISHED} state_t;
 
     // Asserted at once by either input, released through the synchronisers
     logic reset_n;
@@ -87,10 +92,18 @@ module sar_cal (
                         trim <= (cmp_sync[1] ? trim : trim & ~trial_bit) | (trial_bit >> 1);
                         trial_bit <= trial_bit >> 1;
                         if (trial_bit[0]) begin
-                            state <= FINISHED;
-                            cal <= 1'b0;
-                            done <= 1'b1;
+                            // the code above a kept bit 0, or the code below a dropped one
+                            state <= CHECK;
+                            trim <= cmp_sync[1] ? (&trim ? trim : trim + 5'd1) : trim - 5'd1;
                         end
+                    end
+                CHECK:
+                    if (timer == 7'(TRIAL_CYCLES - 1)) begin
+                        timer <= '0;
+                        if (!cmp_sync[1] && trim != 5'd0) trim <= trim - 5'd1;
+                        state <= FINISHED;
+                        cal <= 1'b0;
+                        done <= 1'b1;
                     end
                 FINISHED:
                     timer <= '0;

@@ -9,7 +9,7 @@ xc_x1_2 PLATE L_x1 cap_cmim w=16u l=16u
 cb_x1_2 L_x1 VSSA 11.6f
 xc_x1_3 PLATE L_x1 cap_cmim w=16u l=16u
 cb_x1_3 L_x1 VSSA 11.6f
-cw_x1 L_x1 VSSA 5f
+cw_x1 L_x1 VSSA 90f
 * BRANCH -x3 2 CU
 xs_x3 X3 L_x3 PH2D PH2DB VDDA VSSA sw_tg
 xr_x3 VREF L_x3 PH1D PH1DB VDDA VSSA sw_tg
@@ -17,11 +17,12 @@ xc_x3_1 PLATE L_x3 cap_cmim w=16u l=16u
 cb_x3_1 L_x3 VSSA 11.6f
 xc_x3_2 PLATE L_x3 cap_cmim w=16u l=16u
 cb_x3_2 L_x3 VSSA 11.6f
-cw_x3 L_x3 VSSA 5f
+cw_x3 L_x3 VSSA 90f
 * SHARED TOP PLATES
 xp_ref PLATE VREF PH1 PH1B VDDA VSSA sw_tg
 xp_vg PLATE VG PH2 PH2B VDDA VSSA sw_tg
-cw_plate PLATE VSSA 10f
+cw_plate PLATE VSSA 70f
+cw_vg_plate VG PLATE 70f
 * INTEGRATING CAPACITOR 44 CU
 xci_1 VG X2 cap_cmim w=16u l=16u
 cbi_1 X2 VSSA 11.6f
@@ -115,7 +116,11 @@ cbi_44 X2 VSSA 11.6f
 xreset VG X2 INT_RESET INT_RESETB VDDA VSSA sw_tg
 * OTA
 xota VREF VG X2 VBP VBPC VBNC VBN FA FB VDDA VSSA ota_fc
+* FOLD CLAMPS
+* 1u x 1u: takes the 1.75 uA excess of OTA2 and OTA3 (3 uA in OTA4) at 1.55 to 1.7 V
+xclamp_a VSSA VSSA FA VDDA sg13_hv_pmos w=1u l=1u ng=1
+xclamp_b VSSA VSSA FB VDDA sg13_hv_pmos w=1u l=1u ng=1
 * WIRE LOADS
-cw_vg VG VSSA 10f
-cw_out X2 VSSA 30f
+cw_vg VG VSSA 190f
+cw_out X2 VSSA 75f
 .ends int2

@@ -9,7 +9,7 @@ xc_x2_2 PLATE L_x2 cap_cmim w=16u l=16u
 cb_x2_2 L_x2 VSSA 11.6f
 xc_x2_3 PLATE L_x2 cap_cmim w=16u l=16u
 cb_x2_3 L_x2 VSSA 11.6f
-cw_x2 L_x2 VSSA 5f
+cw_x2 L_x2 VSSA 90f
 * BRANCH -x4 2 CU
 xs_x4 X4 L_x4 PH1D PH1DB VDDA VSSA sw_tg
 xr_x4 VREF L_x4 PH2D PH2DB VDDA VSSA sw_tg
@@ -17,11 +17,12 @@ xc_x4_1 PLATE L_x4 cap_cmim w=16u l=16u
 cb_x4_1 L_x4 VSSA 11.6f
 xc_x4_2 PLATE L_x4 cap_cmim w=16u l=16u
 cb_x4_2 L_x4 VSSA 11.6f
-cw_x4 L_x4 VSSA 5f
+cw_x4 L_x4 VSSA 90f
 * SHARED TOP PLATES
 xp_ref PLATE VREF PH2 PH2B VDDA VSSA sw_tg
 xp_vg PLATE VG PH1 PH1B VDDA VSSA sw_tg
-cw_plate PLATE VSSA 10f
+cw_plate PLATE VSSA 70f
+cw_vg_plate VG PLATE 70f
 * INTEGRATING CAPACITOR 29 CU
 xci_1 VG X3 cap_cmim w=16u l=16u
 cbi_1 X3 VSSA 11.6f
@@ -85,7 +86,11 @@ cbi_29 X3 VSSA 11.6f
 xreset VG X3 INT_RESET INT_RESETB VDDA VSSA sw_tg
 * OTA
 xota VREF VG X3 VBP VBPC VBNC VBN FA FB VDDA VSSA ota_fc
+* FOLD CLAMPS
+* 1u x 1u: takes the 1.75 uA excess of OTA2 and OTA3 (3 uA in OTA4) at 1.55 to 1.7 V
+xclamp_a VSSA VSSA FA VDDA sg13_hv_pmos w=1u l=1u ng=1
+xclamp_b VSSA VSSA FB VDDA sg13_hv_pmos w=1u l=1u ng=1
 * WIRE LOADS
-cw_vg VG VSSA 10f
-cw_out X3 VSSA 30f
+cw_vg VG VSSA 190f
+cw_out X3 VSSA 75f
 .ends int3

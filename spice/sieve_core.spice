@@ -40,9 +40,9 @@ xint4 X3 OUT VREF PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB RSTA RSTAB
 + VBP VBPC VBNC VBN VDDA VSSA int4
 
 * COMPARATOR
-* It evaluates while PH1 is low. The preamplifier's outputs follow OUT with a time constant of
-* about 6 us, so each decision sees OUT averaged over the last few periods, long settled.
-xcomp OUT VREF PH1B CALA CMPA VBP VBN VDDA VSSA comp
+* It tracks OUT in PH1, where int4 holds OUT and the converter samples it, holds from PH1's fall
+* and evaluates in PH2, away from the ladder's sampling edges.
+xcomp OUT VREF PH1 PH2 CALA CMPA VBP VBN VDDA VSSA comp
 * WIRE LOADS
 * Estimated from the floorplan: VREF and the phases run along all four integrators.
 cw_vref VREF VSSA 200f

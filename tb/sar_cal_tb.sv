@@ -8,7 +8,8 @@ module sar_cal_tb;
     localparam realtime SHIFT_DELAY = 100ns;        // ls_up, logic to analog
     localparam real SETTLE_TAU_US = 42.0;           // slowest pole pair of the ladder
     localparam real POWER_UP_TAU_US = 2000.0;       // integrator charge left from power-up
-    localparam int CYCLES_TO_DONE = 352;
+    localparam int CYCLES_TO_DONE = 416;
+    localparam int CHECK_TRIAL = 352;              // the one-code check after bit 0
     localparam int MSB_TRIAL = 32;                  // 16 cycles of reset and 16 of settling
 
     // Bit under trial from this cycle on, or -1
@@ -134,9 +135,20 @@ module sar_cal_tb;
 
     assign #(PH1_DELAY) ph1 = clk;
 
+    // Strobes in cycles flip_from to flip_to after the rise of CAL resolve the wrong way, as a
+    // close decision can
+    int flip_from = -1, flip_to = -1;
+    realtime cal_rise_time;
+
+    function automatic bit flipped();
+        int cycle;
+        cycle = int'(($realtime - cal_rise_time) / CLOCK_PERIOD);
+        return cycle >= flip_from && cycle <= flip_to;
+    endfunction
+
     always @(posedge ph1)
         if (cal_analog === 1'b1) begin
-            if (out_mv() > comparator_offset_mv) latch_p = 1'b1;
+            if ((out_mv() > comparator_offset_mv) ^ flipped()) latch_p = 1'b1;
             else latch_n = 1'b1;
         end
 
@@ -220,7 +232,7 @@ module sar_cal_tb;
 
     // CALIBRATION WATCH
     // Follows one calibration edge by edge from the rise of CAL and checks its sequence
-    realtime cal_rise_time, done_time;
+    realtime done_time;
 
     task automatic watch_calibration(input realtime started, output int code);
         logic [4:0] previous;
@@ -260,7 +272,14 @@ module sar_cal_tb;
                       $sformatf("trial of bit %0d in cycle %0d", trial, cycle));
                 check(((trim ^ previous) >> (trial + 2)) == 5'd0 || trial >= 3,
                       $sformatf("decided bits kept in cycle %0d", cycle));
-            end else if (cycle < CYCLES_TO_DONE)
+            end else if (cycle == CHECK_TRIAL)
+                check(previous[0] === 1'b1 && (trim == previous + 5'd1 || trim == previous - 5'd1
+                                               || (previous == 5'd31 && trim == 5'd31)),
+                      $sformatf("check code %0d next to the bit-0 trial %0d", trim, previous));
+            else if (cycle == CYCLES_TO_DONE)
+                check(trim == previous || (previous != 5'd0 && trim == previous - 5'd1),
+                      $sformatf("final code %0d from the check code %0d", trim, previous));
+            else if (cycle < CYCLES_TO_DONE)
                 check(trim === previous, $sformatf("code steady in cycle %0d", cycle));
             previous = trim;
         end
@@ -327,7 +346,7 @@ module sar_cal_tb;
     // CASES
     int code, sweep_failures_before;
     real residual;
-    realtime en_time;
+    realtime en_time, bias_time;
     real step_mv_list [2] = '{1.17, 1.785};    // -22% at -40 C, +19% at 85 C
     real comparator_offsets [2] = '{3.0, -3.0};
     int known_codes [2] = '{16, 20};             // +2.9 mV offset, ideal DAC, half step 0.75 mV
@@ -410,10 +429,12 @@ module sar_cal_tb;
         #1;
         check_reset_values("BIASOK still low");
         bias_ok = 1'b1;
+        bias_time = $realtime;
         watch_calibration($realtime, code);
         residual = settled_mv(trim_analog, cal_analog);
         check_result(code, residual, "EN before BIASOK");
-        check(done_time - en_time <= 0.9ms, $sformatf("DONE %0.1f us after EN", (done_time - en_time) / 1000.0));
+        check(done_time - bias_time <= 0.9ms, $sformatf("DONE %0.1f us after BIASOK", (done_time - bias_time) / 1000.0));
+        check(done_time - en_time <= 1ms, $sformatf("DONE %0.1f us after EN", (done_time - en_time) / 1000.0));
 
         // BIASOK lost after DONE resets the logic at once
         case_name = "BIASOK lost";
@@ -500,6 +521,51 @@ module sar_cal_tb;
                      failures - sweep_failures_before, comparator_offset_mv);
         end
         comparator_offset_mv = 0.0;
+
+        // One close decision the wrong way. The last strobes of the MSB wait resolve against OUT:
+        // 0.44 mV of offset lies 0.85 mV above a +0.34 mV trip at the mid code, and the search
+        // without its check ends on 15 with 2.35 mV left. Then the mirror case, a part that wants
+        // 15 with its MSB kept.
+        no_mismatch();
+        comparator_offset_mv = 0.34;
+        offset_mv = 0.44;
+        case_name = "wrong MSB decision, low";
+        flip_from = MSB_TRIAL + 64 - 8;
+        flip_to = MSB_TRIAL + 64;
+        power_up_state(0.0, 0.0);
+        calibrate(code, residual);
+        check(code == 16, $sformatf("a low MSB decision on +0.44 mV gives code %0d, expected 16", code));
+        check(residual > 0.43 && residual < 0.45, $sformatf("it leaves %0.3f mV, expected 0.44 mV", residual));
+        comparator_offset_mv = 0.0;
+        offset_mv = -1.25;
+        case_name = "wrong MSB decision, high";
+        power_up_state(0.0, 0.0);
+        calibrate(code, residual);
+        check(code == 15, $sformatf("a high MSB decision on -1.25 mV gives code %0d, expected 15", code));
+        check(residual > 0.24 && residual < 0.26, $sformatf("it leaves %0.3f mV, expected 0.25 mV", residual));
+
+        // A close bit-2 decision the wrong way: code 20 lies 0.2 mV above the trip
+        case_name = "wrong bit-2 decision";
+        offset_mv = 5.45;
+        flip_from = MSB_TRIAL + 3 * 64 - 8;
+        flip_to = MSB_TRIAL + 3 * 64;
+        power_up_state(0.0, 0.0);
+        calibrate(code, residual);
+        check(code == 20, $sformatf("a low bit-2 decision on +5.45 mV gives code %0d, expected 20", code));
+        check_result(code, residual, "wrong bit-2 decision");
+
+        // A close check decision the wrong way costs one code, no more: code 18 lies 0.2 mV above
+        // the trip, and the check reads it low
+        case_name = "wrong check decision";
+        flip_from = CHECK_TRIAL + 64 - 8;
+        flip_to = CHECK_TRIAL + 64;
+        offset_mv = 2.45;
+        power_up_state(0.0, 0.0);
+        calibrate(code, residual);
+        check(code == 17, $sformatf("+2.45 mV with a low check gives code %0d, expected 17", code));
+        check(residual > 0.94 && residual < 0.96, $sformatf("it leaves %0.3f mV, expected 0.95 mV", residual));
+        flip_from = -1;
+        flip_to = -1;
 
         $display("%0d checks", checks);
         $display("failures = %0d", failures);

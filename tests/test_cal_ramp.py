@@ -17,7 +17,10 @@ def run(t_bias=800e-6, t_done=1605e-6, after_mv=-0.7, stop=1.85e-3):
     time = np.linspace(0, stop, 18501)
     vref = np.full(time.size, 1.65)
     out = vref + np.where(time < t_done + 20e-6, 5e-3, after_mv * 1e-3)
-    return {"time": time, "v(out)": out, "v(vref)": vref,
+    phase = np.mod(time, 2e-6)
+    track = np.where((phase > 1.3e-6) & (phase < 1.98e-6), 1.0, 0.0)
+    sample = np.interp(np.floor((time - 1.98e-6) / 2e-6) * 2e-6 + 1.98e-6, time, out)
+    return {"time": time, "v(out)": out, "v(vref)": vref, "v(track)": track, "v(sample)": sample,
             "v(done)": np.where(time > t_done, VDDD, 0.0), "v(en)": np.minimum(time / 1e-3, 1) * VDDD,
             "v(xdut.biasok)": np.where(time > t_bias, VDDD, 0.0)}
 
@@ -48,5 +51,21 @@ def test_run_ending_too_soon_fails():
 def test_missing_column_fails():
     columns = run()
     del columns["v(xdut.biasok)"]
+    with pytest.raises(MeasureError):
+        cal_ramp(columns)
+
+
+def test_offset_is_what_the_converter_holds():
+    columns = run()
+    phase = np.mod(columns["time"], 2e-6)
+    columns["v(out)"] = columns["v(out)"] + np.where(phase < 1.2e-6, 2e-3, 0.0)
+    figures = cal_ramp(columns)
+    assert figures["offset_after_mv"] == pytest.approx(0.7, abs=0.01)
+    assert figures["offset_after_mean_mv"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_too_few_holds_fail():
+    columns = run()
+    columns["v(track)"] = np.where(columns["time"] < 1.65e-3, columns["v(track)"], 0.0)
     with pytest.raises(MeasureError):
         cal_ramp(columns)

@@ -165,13 +165,13 @@ def cal_run(flip_from=None, flip_to=None, gain=1.0):
     """A calibration run with known figures: strobes every 2 us, a comparator tripping at +0.4 mV.
 
     OUT sits 3 mV above VREF at the mid code, 9 mV below it on the bit-3 trial, 1 mV above it until
-    DONE and 0.5 mV below it after; IN steps by 20 mV 70 us after DONE. CMP is inverted between
-    flip_from and flip_to."""
+    DONE and 0.5 mV below it after; IN steps by 20 mV 90 us after DONE. CMP is inverted between
+    flip_from and flip_to. The converter tracks OUT from 1.3 to 1.98 us of every period."""
     import post
     clock = post.CLOCK
     en_time, reset_end = 30e-6, 70e-6
-    done_time = reset_end + post.DECISIONS[-1] * clock
-    step_time = done_time + 70e-6
+    done_time = reset_end + post.CHECK_DECISION * clock
+    step_time = done_time + 90e-6
     time = np.arange(0, step_time + 230e-6, 20e-9)
     msb, bit3 = reset_end + post.DECISIONS[0] * clock, reset_end + post.DECISIONS[1] * clock
     offset = np.where(time < msb + 1e-6, 3e-3, np.where(time < bit3 + 1e-6, -9e-3,
@@ -184,7 +184,10 @@ def cal_run(flip_from=None, flip_to=None, gain=1.0):
     cmp = np.interp(last_strobe, time, offset) > 0.4e-3
     if flip_from is not None:
         cmp ^= (time > flip_from) & (time < flip_to)
-    columns = {"time": time, "v(out)": 1.65 + offset + gain * step, "v(vref)": np.full_like(time, 1.65),
+    track = np.where((phase > 1.3e-6) & (phase < 1.98e-6), 1.0, 0.0)
+    last_hold = np.floor((time - 1.98e-6) / clock) * clock + 1.98e-6
+    sample = 1.65 + np.interp(last_hold, time, offset + gain * step)
+    columns = {"v(track)": track, "v(sample)": sample, "time": time, "v(out)": 1.65 + offset + gain * step, "v(vref)": np.full_like(time, 1.65),
                "v(in)": 1.65 + step, "v(done)": np.where(time > done_time, 1.2, 0.0),
                "v(en)": np.where(time > en_time, 1.2, 0.0), "v(xdut.biasok)": np.where(time > 15e-6, 1.2, 0.0),
                "v(xdut.int_reset)": np.where((time > 38e-6) & (time < reset_end), 1.2, 0.0),
@@ -215,6 +218,78 @@ def test_cal_figures_from_a_known_run(tmp_path, monkeypatch):
     assert -9.0 < figures["comp_trip_mv"] < 1.0
     assert figures["handback_gain_err"] == pytest.approx(0.0, abs=1e-3)
     assert figures["out_settle_uv"] < 1.0
+
+
+def test_cal_decision_margins(tmp_path, monkeypatch):
+    figures, _, _ = cal_figures(tmp_path, monkeypatch)
+    trip = figures["decision_trip_mv"]
+    assert -9.0 < trip < 1.0
+    assert figures["margin_bit4_mv"] == pytest.approx(3.0 - trip, abs=0.01)
+    assert figures["margin_bit3_mv"] == pytest.approx(trip + 9.0, abs=0.01)
+    assert figures["margin_check_mv"] == pytest.approx(1.0 - trip, abs=0.01)
+    assert figures["decision_errors"] == 0
+
+
+def test_cal_counts_a_wrong_msb_decision(tmp_path, monkeypatch):
+    import post
+    # the strobes that the MSB decision reads resolve low with OUT 3 mV above VREF
+    read = 70e-6 + (post.DECISIONS[0] - post.CMP_LATENCY) * post.CLOCK
+    figures, _, _ = cal_figures(tmp_path, monkeypatch, flip_from=read - 3 * post.CLOCK, flip_to=read + 0.5e-6)
+    assert figures["margin_bit4_mv"] == pytest.approx(figures["decision_trip_mv"] - 3.0, abs=0.01)
+    assert figures["decision_errors"] == 1
+
+
+def test_cal_offsets_as_the_converter_holds_them(tmp_path, monkeypatch):
+    import post
+    columns, en_time, done_time = cal_run()
+    # OUT rings by +-2 mV inside PH2, where the converter never holds it
+    phase = np.mod(columns["time"], post.CLOCK)
+    columns["v(out)"] = columns["v(out)"] + np.where(phase < 1.2e-6, 2e-3, 0.0)
+    write_columns(tmp_path / "cal.data", columns)
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    figures = post.cal(post.read_wrdata(tmp_path / "cal.data"))
+    assert figures["offset_after_mv"] == pytest.approx(0.5, abs=0.01)
+    assert figures["offset_after_mean_mv"] == pytest.approx(abs(-0.5 + 2.0 * 0.6), abs=0.02)
+
+
+def test_cal_takes_the_step_after_the_kick_at_done(tmp_path, monkeypatch):
+    import post
+    columns, _, done_time = cal_run()
+    # the input mux kicks IN by 11 mV for 40 ns when CAL falls
+    kick = (columns["time"] > done_time) & (columns["time"] < done_time + 40e-9)
+    columns["v(in)"] = columns["v(in)"] + np.where(kick, 11e-3, 0.0)
+    write_columns(tmp_path / "cal.data", columns)
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    figures = post.cal(post.read_wrdata(tmp_path / "cal.data"))
+    assert figures["handback_gain_err"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_cal_without_converter_holds_fails(tmp_path, monkeypatch):
+    import post
+    columns, _, _ = cal_run()
+    columns["v(track)"] = np.zeros_like(columns["time"])
+    write_columns(tmp_path / "cal.data", columns)
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    with pytest.raises(MeasureError):
+        post.cal(post.read_wrdata(tmp_path / "cal.data"))
+
+
+def test_decision_margins_known_signs_in_both_orders():
+    from measure import decision_margins
+    margins = decision_margins([1.5, -0.2, 0.1, 2.0], [True, True, False, False], 0.5)
+    assert margins == pytest.approx([1.0, -0.7, 0.4, -1.5])
+    assert decision_margins([2.0, 0.1], [False, False], 0.5) == pytest.approx([-1.5, 0.4])
+
+
+def test_decision_margins_garbled_input_fails():
+    from measure import decision_margins
+    with pytest.raises(MeasureError):
+        decision_margins([1.0, float("nan")], [True, False], 0.0)
+    with pytest.raises(MeasureError):
+        decision_margins([1.0], [True, False], 0.0)
 
 
 def test_cal_counts_wrong_decisions(tmp_path, monkeypatch):

@@ -11,7 +11,18 @@ from budget import choose  # noqa: E402
 PHASES = "PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB"
 BIAS = "VBP VBPC VBNC VBN"
 BOTTOM_PLATE = 0.03      # bottom-plate parasitic of a MIM unit, share of its value
-WIRE = {"vg": "10f", "plate": "10f", "out": "30f", "branch": "5f"}
+
+# WIRE LOAD ESTIMATES
+# int2 to int4 take the wiring of the drawn int1 (build/layout/int1_extracted.spice), each figure
+# less the bottom-plate estimates placed beside it. VG also couples to the nets around it
+# (VSSA 121 fF, VREF 31, X1 25, VDDA 11), lumped here on VSSA. The couplings to OTA1's tail and
+# fold (48 fF) belong to the OTA's own wiring and are left out.
+WIRE = {"vg": "190f", "vg_plate": "70f", "plate": "70f", "out": "75f", "branch": "90f"}
+# int1's schematic keeps the first cut's figures, since its layout is drawn from that file and
+# its extraction replaces it in every bench.
+WIRE_FIRST_CUT = {"vg": "10f", "vg_plate": None, "plate": "10f", "out": "30f", "branch": "5f"}
+
+CLAMP = "w=1u l=1u ng=1"
 
 
 def phase_pair(phase):
@@ -25,6 +36,7 @@ def sw(name, a, b, phase):
 
 def integrator(k, ladder, side, unit, probe=False, wire_loads=True):
     own, other = f"PH{PHASE[k]}", f"PH{3 - PHASE[k]}"
+    wire = WIRE_FIRST_CUT if k == 1 else WIRE
     branches = ladder.into(k)
     sources = [b.source for b in branches if b.source not in ("in", f"x{k}")]
     inputs = (["IN", "CAL", "CALB"] if k == 1 else []) + [s.upper() for s in sources]
@@ -59,11 +71,13 @@ def integrator(k, ladder, side, unit, probe=False, wire_loads=True):
             if wire_loads:
                 lines.append(f"cb_{tag}_{u} {left} VSSA {cap_bottom}")
         if wire_loads:
-            lines.append(f"cw_{tag} {left} VSSA {WIRE['branch']}")
+            lines.append(f"cw_{tag} {left} VSSA {wire['branch']}")
 
     lines += ["* SHARED TOP PLATES", sw("p_ref", "PLATE", "VREF", other), sw("p_vg", "PLATE", "VG", own)]
     if wire_loads:
-        lines.append(f"cw_plate PLATE VSSA {WIRE['plate']}")
+        lines.append(f"cw_plate PLATE VSSA {wire['plate']}")
+        if wire["vg_plate"]:
+            lines.append(f"cw_vg_plate VG PLATE {wire['vg_plate']}")
 
     lines.append(f"* INTEGRATING CAPACITOR {ladder.integrating[k]} CU")
     for u in range(1, ladder.integrating[k] + 1):
@@ -75,8 +89,18 @@ def integrator(k, ladder, side, unit, probe=False, wire_loads=True):
     ota = "ota_fc4" if k == 4 else "ota_fc"
     fold_nets = "FOLDA FOLDB" if k == 1 else "FA FB"
     lines += ["* OTA", f"xota VREF {'PROBE' if probe else 'VG'} {out} {BIAS} {fold_nets} VDDA VSSA {ota}"]
+    if k > 1:
+        # A fully steered pair overfills one fold, since the tail exceeds the sink. Unclamped, that
+        # fold rose to the tail, the pair left saturation and passed the excess to the other fold,
+        # so the OTA slewed at twice the sink less the tail and still recovered at the end of a
+        # phase at ss. The clamp's well is on VDDA, so it leaks only fA at the fold's working
+        # level. The drawn OTA1 has none.
+        lines += ["* FOLD CLAMPS",
+                  "* 1u x 1u: takes the 1.75 uA excess of OTA2 and OTA3 (3 uA in OTA4) at 1.55 to 1.7 V",
+                  f"xclamp_a VSSA VSSA FA VDDA sg13_hv_pmos {CLAMP}",
+                  f"xclamp_b VSSA VSSA FB VDDA sg13_hv_pmos {CLAMP}"]
     if wire_loads:
-        lines += ["* WIRE LOADS", f"cw_vg VG VSSA {WIRE['vg']}", f"cw_out {out} VSSA {WIRE['out']}"]
+        lines += ["* WIRE LOADS", f"cw_vg VG VSSA {wire['vg']}", f"cw_out {out} VSSA {wire['out']}"]
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 

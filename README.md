@@ -8,13 +8,13 @@ from outside, and an offset calibration after every enable.
 ```
             +------------------------------ sieve_core (VDDA) ------------------------------+
  IN --10k-->| inmux -> int1 -> int2 -> int3 -> int4 --+--> OUT --1k--> 5 pF converter sample |
- VREF -1k-->|   ^ CAL   ^ ^<-----'  ^<-----'  ^<----'  +--> comp (PH1 strobe) --> CMP        |
+ VREF -1k-->|   ^ CAL   ^ ^<-----'  ^<-----'  ^<----'  +--> comp (track PH1, PH2) --> CMP    |
             |   |       | trim_dac (5 b + half step)                                        |
             | bias_cgm -+--> VBP VBPC VBNC VBN IREF BIASOK      clkgen --> PH1 PH1D PH2 PH2D |
             +--------------------------------------------------------------------------------+
                ls_up: CLK, TRIM[4:0], CAL, INT_RESET          ls_dn: BIASOK, CMP
             +------------------------- sar_cal (VDDD, SystemVerilog) ------------------------+
- CLK, EN -->| sync, reset, integrator reset, settle, 5 bits, half step, DONE                 |--> DONE
+ CLK, EN -->| sync, reset, integrator reset, settle, 5 bits, one-code check, DONE             |--> DONE
             +--------------------------------------------------------------------------------+
 ```
 
@@ -33,19 +33,24 @@ with a 16 um x 16 um cap_cmim unit (0.387 pF). `make budget` prints the choice
 | VDDD | supply | 1.08 to 1.32 V | calibration logic supply |
 | IN | in | VREF +-0.5 V | signal |
 | VREF | in | VDDA/2 | mid-rail reference from outside |
-| OUT | out | VREF +-0.5 V | filter output, loaded by the converter |
+| OUT | out | VREF +-0.5 V | filter output, loaded by the converter; held by int4 while CLK is high, and valid for sampling from 300 ns after CLK rises until CLK falls |
 | CLK | in | VDDD | 500 kHz, 50% duty |
 | EN | in | VDDD | low holds the logic in reset with the trim at mid code; a rising edge starts calibration |
 | DONE | out | VDDD | high once the trim code is final, until EN falls |
 
-The trim step follows the input pair's gm, so it moves by -22% at -40 C and +20% at 85 C (the
-`trim` bench's step at OUT: 1.13 mV at ss, -40 C, 1.48 at tt, 1.82 at ff, 85 C), about 0.33% a
-kelvin. A code found at one temperature is not recalibrated when the die warms or cools: the
-correction the code applies drifts by 0.33% of itself a kelvin, up to 80 uV/K at the ends of the
-+-24 mV range. Toggle EN after a temperature change of 15 K, so that this drift stays under
-1.2 mV beside a residual of at most 2.5 mV (an estimate from the step's measured temperature
-coefficient; no calibrated part was simulated through a temperature sweep, and the drift of the
-OTAs' own offsets is not included).
+The calibration runs 416 clock cycles after EN and BIASOK: the integrators are emptied for 16
+cycles, the ladder settles for 80, each of the five bits waits 64, and a last 64-cycle check
+holds the code next to the last decision and moves back by one code if OUT is below VREF there,
+so one close decision that went the wrong way costs nothing. DONE comes 837 us after EN. The
+comparator tracks OUT in PH1, holds it from PH1's fall and decides in PH2, so it judges the value
+a converter samples; it draws 3.7 uA while CAL is high and nothing after DONE.
+
+The trim step follows the input pair's gm, so it moves by -22% at -40 C and +21% at 85 C (1.13 mV
+a step at ss, -40 C, 1.48 at tt, 1.82 at ff, 85 C). A code held across temperature therefore
+drifts by about 4.7 uV/K for each code away from 16 (the `trim_drift` bench, and the whole IP
+with mismatch sample 3 held from -40 to 85 C: 2.3 mV of drift, schematic with int1 extracted).
+Toggle EN after a temperature change of 30 K: at the edge of the trim range a part then keeps
+4 mV, and CI's parts keep it over the whole range.
 
 ## Results
 

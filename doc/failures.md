@@ -284,11 +284,20 @@ corner named.
   90 fF), `filter` at ss reads main_all at -0.5004 dB (at least -0.5), against -0.344 dB with
   the first cut's estimates (`signoff sim signoff/micro_sieve.toml filter --corner ss`, extracted
   int1, schematic elsewhere; the raised loads in a copy only).
-- Cause: the parasitic capacitance on VG lowers each loop's feedback factor, and the OTAs,
-  which slew at their sink current, settle less within a phase at ss. The charge that the top
-  plate and VG trade is small, since both sit near VREF in both phases.
-- Fix: not yet. The estimates stay and the finding is listed (`wire_load_estimates`); the ss
-  settling needs about 0.2 dB more margin before int2 to int4 are drawn.
+- Cause: each phase starts with a kick that overdrives OTA2's and OTA3's pair. The 5 uA tail
+  exceeds the 3.25 uA sink, so one folding node ran up to 2.25 V at ss and stayed there for about
+  700 ns of each 1 us phase. The input device on that side then left saturation and passed the
+  rest of the tail to the other fold, so the OTA slewed at twice the sink less the tail (about
+  0.8 uA at ss), not at the sink current.
+- Fix: int2 to int4 carry int1's drawn loads (`tools/intgen.py`, also 75 fF on the output), and a
+  1u x 1u PMOS on each folding node of OTA2 to OTA4, gate and drain on VSSA and well on VDDA,
+  holds the fold at 1.55 to 1.7 V while it takes the excess, so the pair stays saturated. It
+  leaks femtoamps at the fold's working level and adds no current. Now -0.161 dB at ss, +0.175 at
+  tt and +0.101 at ff (`signoff sim` of `filter`, extracted int1, schematic elsewhere). Smaller
+  output capacitors gained only 0.046 dB, since the sampling capacitor sets the hold phase's
+  slewing charge. A 3 uA tail in OTA2 and OTA3 gave -0.271 dB but raised int2's hold-phase
+  margin reading above 90 deg. The clamp with its well on its source leaked 367 nA at ff, 85 C.
+  The drawn OTA1 has no clamp yet.
 
 ## Trim bench without an operating point at ss
 - Symptom: the `trim` bench's sweep stopped at its second point at ss ("Transient op failed,
@@ -384,8 +393,10 @@ corner named.
 - Cause: the earlier figure was numerical. Sparse at reltol 1e-3 with 10 ns breakpoints gives
   +0.470, while reltol 1e-4 gives +0.524 with KLU and +0.525 with Sparse, and 5 ns breakpoints
   through both windows give +0.539.
-- Fix: none yet. The row misses at ff and is listed; the comparator is to judge the value the
-  converter samples, not OUT's mean, and this row goes with that change.
+- Fix: the comparator now tracks OUT in PH1 and holds it from PH1's fall, so it judges the value
+  the converter samples and no longer loads OUT in PH2. OUT's period mean and its held value then
+  differ by about 0.02 mV, and the row reads -0.135 mV at ff (schematic, `signoff sim` of
+  `comp_int4`).
 
 ## OUT still settling 300 ns before a strobe at ss
 - Symptom: `cal_out_settle` at ss, mismatch sample 6, read 5603 uV (at most 750) in the CI run of
@@ -401,3 +412,40 @@ corner named.
   cuts its cascode off in a slew and recovers late. A clamp that keeps each cascode conducting
   would shorten the recovery and also remove the step that stopped `filter` at the crossing
   corners.
+
+## Track-and-hold kicked the comparator's inputs
+- Symptom: `comp_kickback` read 0.64 mV (at most 0.5) with the first input track-and-hold.
+- Cause: minimum-size gates drove the track switches with edges of a few ns, which fed through
+  the switches' overlap onto INP and INN.
+- Fix: the track gates are 0.3/4 um devices with 40 fF on each gate line, so the switches move
+  over tens of ns. Now 0.155 mV at tt, 0.153 at ss and 0.156 at ff.
+
+## Latch from its own leg resolved in 191 ns at ss
+- Symptom: with a 2 uA latch source on its own mirror leg, `comp_resolve` read 191 ns at ss
+  against 200.
+- Cause: the source charges the latch tail (about 170 fF) to about 2 V before regeneration.
+- Fix: six VBP units (3 uA). Now 133 ns at ss, 101 at tt, 77 at ff.
+
+## Steered latch source stopped comp_int4 at tt
+- Symptom: `comp_int4` stopped at 174.107 us with "timestep too small".
+- Cause: a switch pair steered the latch source between the tail and VSSA, and both switches were
+  off during the change-over. The source's drain floated and then slammed into the tail.
+- Fix: no switch in series with the source. It feeds the tail directly, and a weak device on CKB
+  sinks its current and holds the tail near VSSA in reset. The run completes at every corner.
+
+## Phase-margin decks lost their operating point with the held inputs
+- Symptom: `pm` and `int1_pm` failed their operating point in dynamic gmin stepping once the
+  comparator tracked OUT in PH1 only.
+- Cause: in the PH2 ladder the comparator's hold capacitors had no DC path.
+- Fix: both decks tie TRACK high, so OUT carries the hold capacitors in both phases, a load at
+  least as heavy as the circuit's.
+
+## Trim drift bench landed on false operating points
+- Symptom: the DC ladder with a held code failed gmin and source stepping at ss away from code
+  0, stopped where all five code inverters switched together (ff, sample 8), and once settled
+  75 mV off (ff, sample 8, -40 C).
+- Cause: a fresh operating point of the ladder with mismatch has several solutions far from
+  code 0, and the inverters' joint switching is a steep step for the continuation.
+- Fix: each sweep starts at code 0 and reaches its code by continuation through code 31 and back,
+  moving the bits MSB first in steps of VDDA/20. The deck checks its point count and the post
+  script fails when the held value lies outside the range of codes 0 to 31.

@@ -26,3 +26,13 @@ ss unless named. "Residual" is the largest |VG - VREF| at the end of the integra
   of the 7 uA margin of the current budget. `ota_current` stays listed as unmet at 5 uA.
 - What would hold 5 uA: an output stage whose current rises with the input (class AB or adaptive
   biasing).
+
+## Later finding: the fold left saturation while slewing
+
+With int1's drawn loads on int2 to int4, a trace at ss showed that OTA2 and OTA3 did not slew at
+their sink current. The 5 uA tail exceeds the 3.25 uA sink, so a fully steered pair lifted one
+fold to 2.25 V, its input device left saturation and the other fold took the rest of the tail.
+The OTA then slewed at twice the sink less the tail. A PMOS clamp on each fold of OTA2 to OTA4
+(placed by `tools/intgen.py`) keeps the pair saturated, and `filter` at ss reads -0.161 dB with
+the drawn loads. The clamps do not lower `ota_current`, which stays listed; OTA1, inside the drawn
+int1, has no clamp, and whether clamps let the OTAs return towards 5 uA has not been tried.
