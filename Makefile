@@ -77,13 +77,21 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run even when the first fails, and the worse exit status is kept.
+# Both configurations run even when one fails, and the worse exit status is kept. int1's own
+# configuration (about 2 minutes) runs beside the whole IP's (over 100), in the background,
+# and its report follows.
 signoff: all
-	@status=0; \
-	for config in $(CONFIG) signoff/int1.toml; do \
-	    echo "$(SIGNOFF) run $$config"; \
-	    $(SIGNOFF) run $$config || { code=$$?; [ $$code -gt $$status ] && status=$$code; }; \
-	done; \
+	@mkdir -p build
+	@echo "$(SIGNOFF) run signoff/int1.toml (beside the next run; report below)"; \
+	( $(SIGNOFF) run signoff/int1.toml >build/signoff_int1.log 2>&1; echo $$? >build/signoff_int1.status ) & \
+	status=0; \
+	echo "$(SIGNOFF) run $(CONFIG)"; \
+	$(SIGNOFF) run $(CONFIG) || status=$$?; \
+	wait; \
+	echo "$(SIGNOFF) run signoff/int1.toml"; \
+	cat build/signoff_int1.log; \
+	code=$$(cat build/signoff_int1.status 2>/dev/null || echo 1); \
+	[ "$$code" -gt "$$status" ] && status=$$code; \
 	exit $$status
 
 # BLOCK BENCHES AT THE CROSSINGS

@@ -18,9 +18,11 @@ ren ens en 1k
 vins ins 0 pwl(0 0 {tramp} {vdd/2})
 rin ins in 10k
 
+* The run ends 1.77 ms in: BIASOK rose at 825 us and DONE 838 us later at tt (CI run of commit
+* 5ce33cc), so the residual window ends at 1.743 ms; the measurement fails if a run ends before it.
 .control
 save out vref done en xdut.biasok sample track
-tran 0.1u 1.8m 0 10n
+tran 0.1u 1.77m 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata cal_ramp.data v(out) v(vref) v(done) v(en) v(xdut.biasok) v(sample) v(track)
