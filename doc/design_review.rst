@@ -58,10 +58,11 @@ First review
      - Preamplifier carries the matched pair, on only during CAL; small latch behind it.
      - ``comp`` bench (kickback, trip point); ``comp_int4``: the comparator behind the real
        int4, VREF through 1 kOhm, the converter tracking and holding, trip point from a rising
-       and a falling ramp of OUT (row ``comp_int4_trip``: -0.48, -0.23 and -1.30 mV at tt, ss
-       and ff against OUT held before the strobe, the ff miss listed; row
-       ``comp_int4_trip_period``: +0.40, +0.30 and +0.47 mV against OUT's mean over the period,
-       which the preamplifier sees and the calibration nulls; ``doc/failures.md``).
+       and a falling ramp of OUT (row ``comp_int4_trip``: -0.060, -0.026 and -0.120 mV at tt, ss
+       and ff against OUT held before the hold, CI run of commit 5ce33cc; row
+       ``comp_int4_trip_period``: -0.087, -0.055 and -0.136 mV against OUT's mean over the
+       period). The comparator of the first cut read -1.30 mV at ff, because its preamplifier
+       averaged OUT over three periods (G2, ``doc/failures.md``).
    * - R7
      - Power-up settling seen at the MSB decision.
      - blocks offset_after
@@ -270,7 +271,8 @@ Review of the landed circuit
      - ``logic_bench``: a wrong MSB decision each way at the mid code, a wrong bit-2 decision, and
        a wrong check decision, which costs one code. ``cal_decision_errors`` (the margin of each
        of the six decisions against the trip point that best separates the run's strobes, none
-       wrong by more than 0.3 mV) at every corner over the 8 samples. Fixed.
+       wrong by more than 0.3 mV) at every corner over the 8 samples: 0 in all 24 runs, the
+       least margin -0.119 mV (ff sample 1), CI run of commit 5ce33cc. Fixed.
    * - G2
      - The preamplifier averages OUT over about three periods; at ff the mean sits 1.77 mV above
        the held value that a converter samples (``comp_int4_trip`` -1.30 mV).
@@ -282,7 +284,9 @@ Review of the landed circuit
        period. ``offset_after`` and ``offset_before`` are the mean of 20 converter holds; the
        mean of OUT is printed beside them.
      - ``comp_int4_trip`` -0.06, -0.03 and -0.12 mV at tt, ss and ff; ``comp_int4_trip_period``
-       -0.09 to -0.14 mV (schematic). ``offset_after`` in ``cal`` at every corner. Fixed.
+       -0.09 to -0.14 mV (schematic). ``offset_after`` in ``cal`` at every corner: at most
+       2.37 mV as the converter holds OUT (ff sample 8, whose comparator trips at -1.61 mV; the
+       stretch of 2 mV is listed), 1.71 at tt and 0.84 at ss, CI run of commit 5ce33cc. Fixed.
    * - G3
      - The latch's tail source switches on VBP: 51.6 mV peak to peak on VBP while strobing at tt,
        11.5 uA on the OTAs' supply, 3.0 mV on VREF; int1's held value moves 0.21 mV.
@@ -302,7 +306,8 @@ Review of the landed circuit
        that left the pair out of saturation (tail above sink), so OTA2 to OTA4 get a PMOS clamp
        on each folding node; no OTA current is added.
      - ``main_all`` at ss -0.161 dB, tt +0.175, ff +0.101 (``signoff sim`` of ``filter``,
-       extracted int1); ``pm_int2`` to ``pm_int4`` at least 78.6 deg at every corner. Fixed.
+       extracted int1, and the same in the CI run of commit 5ce33cc); ``pm_int2`` to ``pm_int4``
+       at least 78.6 deg at every corner. Fixed.
    * - G5
      - The trim step follows absolute temperature (0.33%/K): about 6 mV off at 85 C for a part
        trimmed at -40 C with 11 mV of offset (an estimate).
@@ -341,4 +346,7 @@ Review of the landed circuit
      - All 24 ``cal`` runs completed inside ``signoff run`` (CI run of commit 486d091, 86
        minutes on 8 cores); 13.0 CPU minutes per simulated ms at tt and ss, against an aim of 8
        and 10 (listed, ``whole_ip_speed``); ``doc/attempts/whole_ip_transient.md``, attempts 12
-       to 15. Fixed, but for the speed aim.
+       to 15. With the check state, the new comparator and the 1.265 ms ``cal`` deck the CI run
+       of commit 5ce33cc took 117 minutes, and that of 99dd61b, with ``cal_ramp`` started
+       earlier and int1's configuration beside the whole IP's, 107 minutes (6440 s), against at
+       most 90 (listed, ``whole_ip_speed``). Fixed, but for the speed.

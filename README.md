@@ -54,42 +54,53 @@ Toggle EN after a temperature change of 30 K: at the edge of the trim range a pa
 
 ## Results
 
-The figures below come from the `signoff run` of `.ci/run` on a clean clone of commit 486d091
-(86 minutes on 8 cores, 5169 s) unless the Run column names another run. That run ended SIGNOFF
-FAIL on one row that no pending row covered, `cal_out_settle` at ss sample 6, now listed with
-its trace. int1's own configuration ended SIGNOFF PASS. The whole-IP rows simulate int1's merged
-extraction with every other block from its schematic; signoff labels every row of the models
-configuration "on the schematic", and the View column gives the view. `signoff/pending` gives
-the reason for every open row.
+The figures below come from the `signoff run` of `.ci/run` on a clean clone of commit 5ce33cc
+(117 minutes on 8 cores, 7026 s) unless the Run column names another run. That run ended SIGNOFF
+FAIL only because `cal_out_settle`, listed until then, was met in all 24 runs, so its pending row
+had to go; int1's own configuration ended SIGNOFF PASS. Commit 99dd61b changes no circuit or
+measurement: it removes that row, lists the missed stretch of `offset_after`, ends the `cal_ramp`
+run at 1.77 ms in place of 1.8, and starts that run earlier (see "Simulating the whole IP"). The
+whole-IP rows simulate int1's merged extraction with every other block from its schematic;
+signoff labels every row of the models configuration "on the schematic", and the View column
+gives the view. `signoff/pending` gives the reason for every open row. `offset_after` and
+`offset_before` are the mean of 20 holds of the converter's sampling capacitor (the mean of OUT
+over the same window is printed beside them).
 
 ![OUT during the supply ramp, the calibration and a 10 kHz tone at tt](doc/response_tt.png)
 
 | Row | Limit | Figure (worst corner) | View | Run | Status |
 |---|---|---|---|---|---|
-| main_tt | +-0.5 dB | +0.211 dB at tt, after calibration (DONE 709 us after EN) | whole IP, extracted int1 | CI | met |
-| main_all | +-0.5 dB | -0.342 dB at ss (+0.215 at tt, +0.120 at ff); reltol 1e-4 at ss -0.347 | whole IP, extracted int1, calibration idle | CI; reltol check by hand | met |
-| gain_5k | +-0.5 dB | -0.026 dB at ff | as main_all | CI | met |
-| atten_40k | at least 40 dB | 45.53 dB at ss | as main_all | CI | met |
-| idd | at most 40 uA | 35.6 uA at tt | whole IP | CI | met |
-| noise, model_gain | 120 uVrms, +-0.2 dB | 62.47 uVrms and +0.037 dB at ff | model | CI | met |
-| offset_after | at most 4 mV (stretch 2) | 1.288 mV at ff sample 8 (ss 1.150, tt 0.805); reltol 1e-4 on ss sample 1: 0.395 against 0.379 | whole IP, extracted int1, 8 samples a corner | CI | met |
-| offset_before | reported | 5.38 mV at ff sample 3 (ss 4.12, tt 4.73) | as offset_after | CI | reported |
-| cal_done | at most 1000 us | 709 us after EN at every corner | as offset_after | CI | met |
+| main_tt | +-0.5 dB | +0.161 dB at tt, after calibration (DONE 837 us after EN) | whole IP, extracted int1 | CI | met |
+| main_all | +-0.5 dB | +0.175 dB at tt (-0.161 at ss, +0.101 at ff) | whole IP, extracted int1, drawn-like loads on int2 to int4, calibration idle | CI | met |
+| gain_5k | +-0.5 dB | -0.052 dB at tt | as main_all | CI | met |
+| atten_40k | at least 40 dB | 45.23 dB at ss | as main_all | CI | met |
+| idd | at most 40 uA | 35.8 uA at tt | whole IP | CI | met |
+| noise, model_gain | 120 uVrms, +-0.2 dB | 62.47 uVrms at ff, +0.063 dB at tt | model | CI | met |
+| offset_after | at most 4 mV (stretch 2) | 2.373 mV at ff sample 8 (mean of OUT 1.675); ss 0.842 (sample 5), tt 1.705 (sample 4) | whole IP, extracted int1, 8 samples a corner | CI | met; stretch missed at ff sample 8 (listed) |
+| offset_before | reported | 4.646 mV at ff sample 4 (ss 4.221, tt 4.534) | as offset_after | CI | reported |
+| cal_done | at most 1000 us | 837 us after EN in all 24 runs | as offset_after | CI | met |
 | cal_wrong_decisions | 0 | 0 in all 24 runs | as offset_after | CI | met |
-| cal_out_settle | at most 750 uV | 5603 uV at ss sample 6; the other 23 runs at most 320 | as offset_after | CI | missed (listed) |
-| cal_handback | +-0.05 | -0.0216 at ff sample 7 | as offset_after | CI | met |
-| cal_ramp_offset, cal_ramp_done | 4 mV, 1000 us | 0.17 mV, 710 us after BIASOK, at tt | whole IP, extracted int1, 1 ms supply ramp | CI | met |
-| pm_int1 to pm_int4 | at least 55 deg | 62.7, 81.5, 76.0, 77.1 deg at ff; ss 65.0, 85.8, 80.7, 81.0 | double injection; int1 extracted | CI | met |
-| pm_int1 of signoff/int1.toml | at least 55 deg | 62.67 deg at ff, 65.06 at ss | extracted int1 | CI | met |
-| comp_offset | sigma at most 0.8 mV | 0.57 to 0.62 mV over 30 samples | schematic | CI | met |
-| comp_int4_trip | +-0.5 mV | -1.27 mV at ff (held OUT) | schematic | CI | missed at ff (listed) |
-| comp_int4_trip_period | +-0.5 mV | +0.53 mV at ff (OUT's period mean); reltol 1e-4 +0.524 | schematic | CI; reltol check by hand | missed at ff (listed) |
+| cal_decision_errors | 0 | 0 in all 24 runs; the least margin -0.119 mV (ff sample 1), against -0.3 | as offset_after | CI | met |
+| cal_out_settle | at most 750 uV | 94.6 uV at ss sample 4 (ss sample 6: 79.3) | as offset_after | CI | met |
+| cal_handback | +-0.05 | +0.0116 at ff sample 7 | as offset_after | CI | met |
+| cal_ramp_offset, cal_ramp_done | 4 mV, 1000 us | 1.198 mV (mean of OUT 0.680), 837.7 us after BIASOK, at tt | whole IP, extracted int1, 1 ms supply ramp | CI | met |
+| pm_int1 to pm_int4 | at least 55 deg | 62.7, 82.5, 78.6, 81.9 deg at ff; ss 65.1, 86.3, 82.4, 84.9 | double injection; int1 extracted | CI | met |
+| pm_int1 of signoff/int1.toml | at least 55 deg | 62.68 deg at ff (tt 64.67, ss 65.07) | extracted int1 | CI of commit 99dd61b | met |
+| comp_offset | sigma at most 0.8 mV | 0.486 mV at ff (0.468 to 0.486) over 30 samples | schematic | CI | met |
+| comp_int4_trip | +-0.5 mV | -0.120 mV at ff (tt -0.060, ss -0.026), against OUT held before the hold | schematic | CI | met |
+| comp_int4_trip_period | +-0.5 mV | -0.136 mV at ff, against OUT's period mean | schematic | CI | met |
+| comp_kickback, comp_resolve | 0.5 mV, 200 ns | 0.156 mV at ff, 133 ns at ss | schematic | CI | met |
+| vbp_ripple | at most 1 mV | 0.0108 mV at ff (tt 0.0106, ss 0.0103) | schematic | CI | met |
+| trim_drift | at most 4 mV | 1.628 mV at ss sample 5 (calibrated cold, held to 85 C) | schematic, 8 samples at ss and ff | CI | met |
 | ota_current | at most 5 uA | 6.66 uA at tt | schematic | CI | missed (listed) |
 | trim_out_up, trim_out_down, trim_out_step | +17.6, -16.5 mV, 1.1 to 1.9 mV | +18.24, -16.86, 1.13 mV at ss | schematic | CI | met |
-| logic_bench, logic_reset | 0 | 0, 0 | logic (Icarus), 64 cycles a bit, with +-3 mV comparator offsets | CI | met |
+| logic_bench, logic_reset | 0 | 0, 0 | logic (Icarus), 64 cycles a bit and the one-code check, with +-3 mV comparator offsets and forced wrong decisions | CI | met |
 
-"reltol check by hand" is the same deck rerun outside sign-off with reltol 1e-4 in place of
-1e-3 (`doc/attempts/whole_ip_transient.md`, attempt 12).
+The reltol checks (the same deck rerun outside sign-off with reltol 1e-4 in place of 1e-3,
+`doc/attempts/whole_ip_transient.md`, attempt 12) were made on the circuit of commit 486d091:
+`main_all` at ss -0.347 against -0.342 dB, `offset_after` at ss sample 1 0.395 against
+0.379 mV, `comp_int4_trip_period` at ff +0.524 against +0.53 mV. They were not repeated on the
+present circuit.
 
 The model's estimate at ff splits into the capacitors' share and the OTAs' share as printed by
 the model bench (`noise_caps_uvrms`, `noise_otas_uvrms`). It is an estimate: ngspice has no
@@ -129,6 +140,17 @@ CPU minutes per simulated ms at both corners, against the aim of 8 at tt and 10 
 `whole_ip_speed`). Before KLU, the new guides and the merged int1 the same figures were 17 at tt
 and 30 to 34 at ss. 80% of the time is the matrix load, 1.05 ms a Newton iteration, with 2.9
 iterations a time point and about 400 time points a clock period.
+
+CI's wall time. The CI run of commit 5ce33cc took 117 minutes on 8 cores: its benches ran for
+832 minutes in all, of which the 24 `cal` runs took 540 (21 to 24 minutes each with eight runs on
+the machine, against about 16 at the rate measured with two), `filter` 85, `model` 42, `comp_offset` 38, `response` 30
+and `cal_ramp` 30. signoff starts the benches in the order of their first row, the locked rows'
+first, so `cal_ramp` started 83 minutes in, behind the block benches, and ended last. Its rows
+now come first among the project's own, so it starts as soon as the last locked bench has
+started, and int1's configuration runs beside the whole IP's. The CI run of commit 99dd61b
+took 107 minutes (6440 s), ended SIGNOFF OPEN and SIGNOFF PASS, and gave the same figures in
+every row. The bound of 90 minutes and the aim of 60 are not met (listed, `whole_ip_speed`):
+the bench runs alone fill the 8 cores for 104 minutes.
 
 The whole-IP transients stay fragile: a change to any cell or guide moves every time step, and a
 run that completed before can stop elsewhere with "timestep too small". `filter` stopped at two
@@ -183,7 +205,7 @@ the IHP kit under `$PDK_ROOT`, Python 3 with pip), two commands do all the set-u
 | Command | What it does |
 |---|---|
 | `make main` | builds every netlist and the co-simulation model, runs the whole filter at tt (supply ramp, enable, calibration, then a 10 kHz tone), prints its figures and writes `build/main_tt.png` |
-| `make test` | the Python tests of the model and the measurements, then `signoff run` whole on `signoff/micro_sieve.toml` and on int1's layout configuration `signoff/int1.toml` (DRC, LVS, extraction, phase margin and the planted layout fault) |
+| `make test` | the Python tests of the model and the measurements, then `signoff run` whole on `signoff/micro_sieve.toml` and, beside it, on int1's layout configuration `signoff/int1.toml` (DRC, LVS, extraction, phase margin and the planted layout fault), whose report follows the first; the worse exit status is kept |
 
 `make budget` reruns the noise pre-analysis, `make layout` draws and extracts int1, `make
 int1-merge-check` compares the merged extraction with signoff's own over 30 mismatch samples, and

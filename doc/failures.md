@@ -385,7 +385,8 @@ corner named.
 - Fix: the decks with a tone place a breakpoint every 20 ns through the whole period
   (`benches/time_steps_tone.inc`, and `time_steps_both.inc` for `response`). Both corners then
   complete. The folded cascode's cascode still cuts off while slewing (its 5 uA tail exceeds the
-  3.25 uA sinks); a clamp on the folding nodes would mend the circuit itself and is not built.
+  3.25 uA sinks); the clamps on the folding nodes of OTA2 to OTA4 ("No margin for drawn wiring
+  at ss") now hold it, while OTA1 has none yet.
 
 ## Comparator trip against OUT's period mean read 0.055 mV low
 - Symptom: `comp_int4_trip_period` met at ff in the CI run of commit 5dd8918 (+0.470 mV, at most
@@ -408,10 +409,11 @@ corner named.
   OUT snapped back by 5.6 mV, some 300 ns before the strobe. At the strobe OUT had settled within
   0.15 mV, and no decision went the wrong way. Traced in a rerun of that sample from 335 to 339 us
   with every node saved.
-- Fix: none yet; listed. A folded cascode whose tail exceeds its sink (ota_fc4: 8 uA against 5 uA)
-  cuts its cascode off in a slew and recovers late. A clamp that keeps each cascode conducting
-  would shorten the recovery and also remove the step that stopped `filter` at the crossing
-  corners.
+- Fix: a folded cascode whose tail exceeds its sink (ota_fc4: 8 uA against 5 uA) cuts its
+  cascode off in a slew and recovers late, so OTA2 to OTA4 got a PMOS clamp on each folding node
+  ("No margin for drawn wiring at ss" above), and the comparator's hold takes its input gate off
+  OUT in PH2. In the CI run of commit 5ce33cc sample 6 at ss read 79.3 uV, and all 24 runs at
+  most 94.6 uV.
 
 ## Track-and-hold kicked the comparator's inputs
 - Symptom: `comp_kickback` read 0.64 mV (at most 0.5) with the first input track-and-hold.
