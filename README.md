@@ -149,7 +149,8 @@ first, so `cal_ramp` started 83 minutes in, behind the block benches, and ended 
 now come first among the project's own, so it starts as soon as the last locked bench has
 started, and int1's configuration runs beside the whole IP's. The CI run of commit 99dd61b
 took 107 minutes (6440 s), ended SIGNOFF OPEN and SIGNOFF PASS, and gave the same figures in
-every row. The bound of 90 minutes and the aim of 60 are not met (listed, `whole_ip_speed`):
+the rows compared with the run before (every whole-IP row, `comp_int4_trip`, `comp_offset`,
+`trim_drift` and `vbp_ripple`). The bound of 90 minutes and the aim of 60 are not met (listed, `whole_ip_speed`):
 the bench runs alone fill the 8 cores for 104 minutes.
 
 The whole-IP transients stay fragile: a change to any cell or guide moves every time step, and a
