@@ -82,6 +82,7 @@ pytest: setup
 # and its report follows.
 signoff: all
 	@mkdir -p build
+	@rm -f build/signoff_int1.log build/signoff_int1.status
 	@echo "$(SIGNOFF) run signoff/int1.toml (beside the next run; report below)"; \
 	( $(SIGNOFF) run signoff/int1.toml >build/signoff_int1.log 2>&1; echo $$? >build/signoff_int1.status ) & \
 	status=0; \
