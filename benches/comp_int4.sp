@@ -8,8 +8,8 @@ comp behind the real int4: trip point against OUT at the strobe, VREF through 1 
 * X3, so OUT follows X3 and crosses the trip point on the way up and on the way down.
 * benches/post.py reads the decisions against OUT - VREF at each strobe.
 
-* Trapezoidal integration, KLU, a 10 ns step cap and the strobe guide after each CLK edge, as in
-* the whole-IP decks where the comparator strobes.
+* Trapezoidal integration, KLU, a 20 ns step cap and the strobe guide after each CLK edge, as in
+* the calibration decks. OUT ramps slowly and no OTA slews.
 .option method=trap klu
 .include benches/time_steps_strobe.inc
 
@@ -63,7 +63,7 @@ csample sample 0 5p
 
 .control
 save out vref cmpa ph1
-tran 0.1u 980u 0 10n
+tran 0.1u 980u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata comp_int4.data v(out) v(vref) v(cmpa) v(ph1)

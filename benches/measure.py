@@ -100,8 +100,12 @@ def wrong_decisions(inputs, decisions, margin, trip_limit):
     return int(counts.min()), float((best.min() + best.max()) / 2)
 
 
-def held_samples(time, track, value, start, stop, minimum):
-    """The value held at the end of each track window (track falling through 0.5) in [start, stop]."""
+def held_samples(time, track, value, start, stop, minimum, reference=None):
+    """The value held at the end of each track window (track falling through 0.5) in [start, stop],
+    less the reference at the instant of the hold where one is given.
+
+    The held value is read 50 ns after the hold, once the switch is open. The reference is read at
+    the hold itself, because the clock edge 20 ns later kicks VREF by about 0.5 mV."""
     holds = crossings(time, track, 0.5, rising=False)
     holds = holds[(holds >= start) & (holds <= stop)]
     if holds.size < minimum:
@@ -109,7 +113,10 @@ def held_samples(time, track, value, start, stop, minimum):
                            f" at least {minimum} needed")
     if holds[-1] + 50e-9 > time[-1]:
         raise MeasureError("the last hold lies at the end of the waveform")
-    return np.interp(holds + 50e-9, time, value)
+    held = np.interp(holds + 50e-9, time, value)
+    if reference is not None:
+        held = held - np.interp(holds, time, reference)
+    return held
 
 
 def decision_margins(inputs, decisions, trip):

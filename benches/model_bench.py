@@ -17,7 +17,7 @@ from post import gain_db  # noqa: E402
 from noise import Equivalent  # noqa: E402
 from ota_figures import FigureError, ota_model, read_figures  # noqa: E402
 
-GAIN_WINDOW = (5e3, 0.4e-3, 0.6e-3)
+GAIN_WINDOW = (5e3, 0.35e-3, 0.55e-3)   # 250 us after the tone starts, as in the filter deck
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 

@@ -11,7 +11,7 @@ rin ins in 10k
 
 .control
 save out in
-tran 0.1u 0.6m 0 10n
+tran 0.1u 0.55m 0 10n
 set wr_singlescale
 set wr_vecnames
 wrdata model_gain.data v(out) v(in)

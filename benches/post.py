@@ -30,7 +30,7 @@ SETTLE_SPAN = 300e-9   # OUT's change over the last 300 ns of PH1 bounds its set
 RESIDUAL_AFTER_DONE = (40e-6, 80e-6)
 CONVERTER_SAMPLES = 20     # the converter holds OUT once a period in the calibration decks
 DECISION_ERROR_MV = 0.3
-HANDBACK_AFTER_STEP = (200e-6, 220e-6)   # about five envelopes of the slowest pole pair
+HANDBACK_AFTER_STEP = (160e-6, 180e-6)   # about four envelopes of the slowest pole pair
 HANDBACK_STEP_MV = 10.0                    # IN's rise that marks the step
 LADDER_DC_GAIN = 1.0
 SETTLING = 250e-6      # from DONE to the window, about six envelopes of the slowest pole pair
@@ -81,10 +81,10 @@ def cal(columns):
     # The converter holds OUT at the end of each track window. offset_before takes the last 20
     # holds before the MSB decision (40 us, while about 5% of the offset still settles from the
     # reset, so it reads a few percent low) and offset_after the 20 holds of the residual window.
-    held = (column(columns, "v(sample)") - vref) * 1e3
+    sample = column(columns, "v(sample)")
     track = column(columns, "v(track)")
     msb = decision_times[0]
-    before = held_samples(time, track, held, msb - CONVERTER_SAMPLES * CLOCK, msb, CONVERTER_SAMPLES)
+    before = 1e3 * held_samples(time, track, sample, msb - CONVERTER_SAMPLES * CLOCK, msb, CONVERTER_SAMPLES, vref)
 
     # The MSB trial holds the mid code and the bit-3 trial lies eight steps away, so their
     # difference gives the step. The half-step cell lifts OUT by half of it while CAL is high.
@@ -92,7 +92,7 @@ def cal(columns):
     figures["offset_before_mv"] = abs(np.mean(before) - figures["trim_step_mv"] / 2)
     figures["offset_before_mean_mv"] = abs(figures["decision_bit4_mv"] - figures["trim_step_mv"] / 2)
     after_done = (t_done + RESIDUAL_AFTER_DONE[0], t_done + RESIDUAL_AFTER_DONE[1])
-    figures["offset_after_mv"] = abs(np.mean(held_samples(time, track, held, *after_done, CONVERTER_SAMPLES)))
+    figures["offset_after_mv"] = abs(1e3 * np.mean(held_samples(time, track, sample, *after_done, CONVERTER_SAMPLES, vref)))
     figures["offset_after_mean_mv"] = abs(mean_between(time, offset, *after_done))
 
     # DECISIONS AGAINST THE INPUT
@@ -162,8 +162,8 @@ def cal_ramp(columns):
     window = (t_done + RESIDUAL_AFTER_DONE[0], t_done + RESIDUAL_AFTER_DONE[1])
     if time[-1] < window[1]:
         raise MeasureError(f"the run ends at {time[-1] * 1e6:.0f} us, before the window after DONE")
-    held = (column(columns, "v(sample)") - column(columns, "v(vref)")) * 1e3
-    holds = held_samples(time, column(columns, "v(track)"), held, *window, CONVERTER_SAMPLES)
+    holds = 1e3 * held_samples(time, column(columns, "v(track)"), column(columns, "v(sample)"), *window,
+                               CONVERTER_SAMPLES, column(columns, "v(vref)"))
     return {"biasok_us": t_bias * 1e6, "done_after_biasok_us": (t_done - t_bias) * 1e6,
             "offset_after_mv": abs(float(np.mean(holds))), "offset_after_mean_mv": abs(mean_between(time, offset, *window))}
 

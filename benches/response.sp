@@ -1,6 +1,10 @@
 whole IP: supply ramp, enable, power-up calibration, then a 10 kHz tone at 1 Vpp
 .include benches/whole_ip.inc
-.include benches/time_steps_both.inc
+.include benches/time_steps_tone.inc
+.include benches/time_steps_window.inc
+
+* The comparator strobes until DONE (957 us in CI), so the window guide runs to 970 us.
+.param window_from=0 window_periods=485
 
 * ENABLE 20 us after the ramp, 5 ns edge through 1 kOhm
 ven ens 0 pwl(0 0 {tramp+20u} 0 {tramp+20.005u} {vddd})

@@ -253,6 +253,32 @@ def test_cal_offsets_as_the_converter_holds_them(tmp_path, monkeypatch):
     assert figures["offset_after_mean_mv"] == pytest.approx(abs(-0.5 + 2.0 * 0.6), abs=0.02)
 
 
+def test_cal_reads_vref_at_the_hold(tmp_path, monkeypatch):
+    import post
+    columns, _, _ = cal_run()
+    # the CLK fall 20 ns after each hold kicks VREF by +0.5 mV for 200 ns
+    since_hold = np.mod(columns["time"] - 1.98e-6, post.CLOCK)
+    columns["v(vref)"] = columns["v(vref)"] + np.where((since_hold > 20e-9) & (since_hold < 220e-9), 0.5e-3, 0.0)
+    write_columns(tmp_path / "cal.data", columns)
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    figures = post.cal(post.read_wrdata(tmp_path / "cal.data"))
+    assert figures["offset_after_mv"] == pytest.approx(0.5, abs=0.01)
+    assert figures["offset_before_mv"] == pytest.approx(2.25, abs=0.01)
+
+
+def test_held_samples_less_the_reference_at_the_hold():
+    from measure import held_samples
+    time = np.arange(0, 21e-6, 5e-9)
+    phase = np.mod(time, 2e-6)
+    track = np.where((phase > 1.3e-6) & (phase < 1.98e-6), 1.0, 0.0)
+    value = 1.0 + 0.1 * np.floor(time / 2e-6)
+    reference = np.where((phase > 2e-9) & (phase < 0.5e-6), 0.5, 0.2)
+    held = held_samples(time, track, value, 0.0, 20e-6, 10, reference)
+    assert held == pytest.approx(0.8 + 0.1 * np.arange(10) + 0.1, abs=1e-6)
+    assert held_samples(time, track, value, 0.0, 20e-6, 10)[0] == pytest.approx(1.1, abs=1e-6)
+
+
 def test_cal_takes_the_step_after_the_kick_at_done(tmp_path, monkeypatch):
     import post
     columns, _, done_time = cal_run()

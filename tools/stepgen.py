@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Type out a time-step guide of the whole-IP decks: benches/time_steps_KIND.inc, KIND one of
-tone (a tone and no strobe), strobe (strobes and IN at VREF) or both."""
+tone (a tone and no strobe), strobe (strobes and IN at VREF), quiet (no strobe and no tone) or
+window (the strobe guide's short steps for a stated number of periods, added to another guide)."""
 import sys
 
 PERIOD_NS = 2000           # CLK falls at 0 and rises at 1000 in each period of the pattern
@@ -9,11 +10,16 @@ PERIOD_NS = 2000           # CLK falls at 0 and rises at 1000 in each period of 
 THROUGHOUT = ((0, PERIOD_NS, 20),)
 REGENERATION = ((0, 300, 10),)          # CLK falls: clock phases, then the comparator's latch
 CLOCK_RISE = ((1000, 1160, 20),)        # CLK rises: clock phases
+CLOCK_FALL = ((0, 160, 20),)            # CLK falls: clock phases
 GUIDES = {
     "tone": THROUGHOUT,
     "strobe": REGENERATION + CLOCK_RISE,
-    "both": REGENERATION + THROUGHOUT,
+    "quiet": CLOCK_FALL + CLOCK_RISE,
 }
+
+# The window's pulse sources: four corners each, 10 ns apart from 10 to 280 ns after a CLK fall,
+# and a last one whose corners fall at 290 and 300 ns and on two points of every other guide
+WINDOW_PULSES = [(10 + 40 * k, 10, 10, 10) for k in range(7)] + [(290, 10, 700, 20)]
 
 NOTES = {
     "tone": ["* Guide for decks with a tone and no comparator strobe: a breakpoint every 20 ns through",
@@ -26,8 +32,13 @@ NOTES = {
                "* regenerates, and every 20 ns for 160 ns after each CLK rise. The decision needs the",
                "* short steps: with the 10 ns step limit alone the trip point moved by about 1.5 mV, and",
                "* with 20 ns after the fall a calibration run at ff stopped 72 ns after a CLK fall."],
-    "both": ["* Guide for decks with strobes and a tone: the strobe guide's 10 ns window after each CLK",
-             "* fall, and a breakpoint every 20 ns through the rest of the period for the OTAs' slew."],
+    "quiet": ["* Guide for the stretches of a deck where the comparator is off and IN sits at VREF or",
+              "* steps by a few mV: a breakpoint every 20 ns for 160 ns after each CLK edge, where the",
+              "* clock phases switch. The decks add the window guide where the comparator strobes."],
+    "window": ["* The strobe guide's window for the periods in which the comparator strobes: a breakpoint",
+               "* every 10 ns for 300 ns after each CLK fall, from window_from (a CLK fall) for",
+               "* window_periods clock periods. Each pulse source holds 0 V and gives its four corners",
+               "* a period, and none after its last pulse."],
 }
 
 
@@ -39,12 +50,25 @@ def points(windows):
     return ["0 0"] + [f"{t}n 0" for t in sorted(times)] + [f"{PERIOD_NS}n 0"]
 
 
+HEADER = ["* Typed out by tools/stepgen.py; edit the generator.",
+          "* The kit's PSP103 has no Newton limiting, and ngspice restarts it from a diverged iterate, so",
+          "* the run must never cross a switching edge in one large step. Each corner of this source is a",
+          "* breakpoint, and ngspice shortens the steps that follow each one."]
+
+
+def window():
+    lines = HEADER + NOTES["window"]
+    for index, (delay, rise, width, fall) in enumerate(WINDOW_PULSES):
+        lines.append(f"vwindow{index} window{index} 0 pulse(0 0 {{window_from+{delay}n}} {rise}n {fall}n "
+                     f"{width}n {PERIOD_NS}n {{window_periods}})")
+        lines.append(f"rwindow{index} window{index} 0 1meg")
+    return "\n".join(lines)
+
+
 def guide(kind):
-    lines = ["* Typed out by tools/stepgen.py; edit the generator.",
-             "* The kit's PSP103 has no Newton limiting, and ngspice restarts it from a diverged iterate, so",
-             "* the run must never cross a switching edge in one large step. Each corner of this source is a",
-             "* breakpoint, and ngspice shortens the steps that follow each one."]
-    lines += NOTES[kind]
+    if kind == "window":
+        return window()
+    lines = HEADER + NOTES[kind]
     line = "vstep step 0 pwl("
     for point in points(GUIDES[kind]):
         if len(line) + len(point) > 95:
@@ -58,6 +82,6 @@ def guide(kind):
 
 if __name__ == "__main__":
     kind = sys.argv[1] if len(sys.argv) > 1 else ""
-    if kind not in GUIDES:
+    if kind not in GUIDES and kind != "window":
         sys.exit(f"stepgen: unknown guide '{kind}'")
     print(guide(kind))

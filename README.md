@@ -112,15 +112,17 @@ The kit's PSP103 has no Newton limiting, and ngspice 45 restarts it from a diver
 a rejected step, so a whole-IP transient stops for good wherever one step crosses a fast
 switching edge. The circuits are built so that no node is left floating and every regeneration
 is current-limited and loaded, the clock phases have 10 to 30 ns edges, and the whole-IP decks
-start from a 100 us supply ramp, cap the step at 10 ns and factor the matrix with KLU. Each deck
-also carries a time-step guide, a repeating source whose corners are breakpoints, typed out by
+start from a 100 us supply ramp, cap the step at 10 ns and factor the matrix with KLU. The
+calibration decks (`cal`, `cal_ramp`), where IN sits at VREF and no OTA slews, cap it at 20 ns.
+Each deck also carries a time-step guide, sources whose corners are breakpoints, typed out by
 `tools/stepgen.py` for its kind of deck:
 
 | Guide | Decks | Breakpoints |
 |---|---|---|
-| `benches/time_steps_strobe.inc` | `cal`, `cal_ramp`, `comp_int4` | every 10 ns for 300 ns after each CLK fall, where the comparator regenerates, and every 20 ns for 160 ns after each CLK rise |
-| `benches/time_steps_tone.inc` | `filter`, `model_gain` | every 20 ns through the period, for the OTAs' recovery from slew |
-| `benches/time_steps_both.inc` | `response` | the two above together |
+| `benches/time_steps_strobe.inc` | `comp_int4`, `vbp_ripple` | every 10 ns for 300 ns after each CLK fall, where the comparator regenerates, and every 20 ns for 160 ns after each CLK rise |
+| `benches/time_steps_quiet.inc` | `cal`, `cal_ramp` | every 20 ns for 160 ns after each CLK edge |
+| `benches/time_steps_tone.inc` | `filter`, `model_gain`, `response` | every 20 ns through the period, for the OTAs' recovery from slew |
+| `benches/time_steps_window.inc` | `cal`, `cal_ramp`, `response` | added to the above while the comparator strobes: every 10 ns for 300 ns after each CLK fall, for the periods that the deck states |
 
 The comparator's decisions need the short steps after the CLK fall: with the 10 ns step limit
 alone its trip point moved by about 1.5 mV. With a tone, each OTA slews at every phase edge and a
@@ -183,11 +185,10 @@ draws over its whole gate area, as the fingers do together, but the kit draws th
 against 0.749 mV with a device a finger over 30 samples at tt (`make int1-merge-check`, listed
 as `merged_size_mismatch`).
 
-int2 to int4 still carry the first cut's wire-load estimates (VG 10 fF, OUT 30 fF), far below
-int1's drawn wiring (about 190 fF from VG to the substrate and nearby nets, 70 fF from VG to the
-shared top plate). With int1's figures on int2 to int4, `filter` at ss read main_all at
--0.5004 dB against -0.344 dB with the estimates, so the filter has no margin at ss for wiring
-like int1's; this is listed (`wire_load_estimates`, `doc/failures.md`).
+int2 to int4 are not drawn. They carry int1's drawn wire loads (VG 190 fF to the substrate and
+nearby nets, 70 fF from VG to the shared top plate, 90 fF on each switched node, 75 fF on the
+output), and their OTAs have a clamp on each folding node, without which main_all read -0.5004 dB
+at ss with these loads ("No margin for drawn wiring at ss" in `doc/failures.md`).
 
 ## Sign-off
 

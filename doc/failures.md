@@ -383,7 +383,7 @@ corner named.
   happens depends on the corner and the signal (200 to 390 ns after an edge here), so windows
   after the edges miss it.
 - Fix: the decks with a tone place a breakpoint every 20 ns through the whole period
-  (`benches/time_steps_tone.inc`, and `time_steps_both.inc` for `response`). Both corners then
+  (`benches/time_steps_tone.inc`; `response` adds the strobe window until DONE). Both corners then
   complete. The folded cascode's cascode still cuts off while slewing (its 5 uA tail exceeds the
   3.25 uA sinks); the clamps on the folding nodes of OTA2 to OTA4 ("No margin for drawn wiring
   at ss") now hold it, while OTA1 has none yet.
@@ -451,3 +451,14 @@ corner named.
 - Fix: each sweep starts at code 0 and reaches its code by continuation through code 31 and back,
   moving the bits MSB first in steps of VDDA/20. The deck checks its point count and the post
   script fails when the held value lies outside the range of codes 0 to 31.
+
+## Converter readings took VREF's kick after the CLK fall
+- Symptom: `offset_after` of the `cal` deck (tt, sample 1) moved by 65 uV when only the step
+  guide after DONE changed, while OUT's mean moved by 2 uV.
+- Cause: the held value was read 50 ns after the hold, against VREF at the same instant. That
+  lies 30 ns after the CLK fall, where the switches kick VREF through its 1 kOhm source by about
+  0.5 mV, so every converter reading carried the kick, and its exact height followed the time
+  steps. At tt sample 1 the reading was 1.094 mV against 0.569 mV held against VREF at the hold.
+- Fix: the held value is still read 50 ns after the hold, and VREF at the hold itself
+  (`held_samples` in `benches/measure.py`, with a test where VREF steps by 0.5 mV right after
+  each hold). `offset_before` and `cal_ramp_offset` read the same way.

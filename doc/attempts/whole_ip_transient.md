@@ -148,6 +148,50 @@ The `filter` deck (10, 5 and 40 kHz at 1 Vpp, calibration idle) at the five cros
   at once). The `cal` decks keep the strobe guide, since IN sits at VREF and the OTAs barely slew
   there.
 
+## Attempt 16: the strobe window only while the comparator strobes, 20 ns steps in the calibration decks
+- The `cal` deck's strobe guide split in two (`tools/stepgen.py`): a quiet guide, every 20 ns
+  for 160 ns after each CLK edge, for the whole run, and the 10 ns window of 300 ns after each
+  CLK fall from pulse sources that stop after a stated number of periods (ngspice's eighth
+  PULSE parameter). Together they place the same breakpoints as the strobe guide (the same time
+  points over the first 6 us at tt), and the window ends 13 us after DONE. The hand-back is read
+  160 to 180 us after IN's step (the ideal response is then within 0.6% of its final value, as
+  at 200 to 220 us), so the deck ends at 1.225 ms in place of 1.265.
+- The full deck, eight runs at once on the 8 cores, CPU s (accepted time points):
+
+  | Variant | tt, sample 1 | ss, sample 1 | ff, sample 8 |
+  |---|---|---|---|
+  | As landed (strobe guide throughout, 1.265 ms) | 1231 (263423) | not run | not run |
+  | Window to 970 us, quiet guide after, 1.225 ms | 1166 (245331) | 1192 (250769) | 1175 (243504) |
+  | The same, window also off through the supply ramp (from 118 us) | 1147 (240735) | not run | not run |
+  | Window to 970 us, 20 ns step limit | 1022 (200373) | 1053 (205980) | 1029 (199079) |
+
+  All completed. The 20 ns limit cuts the time points a period in the search from 422 to 351 and
+  after DONE from 336 to 255. Against the 10 ns limit the converter readings moved by at most
+  0.7 uV, OUT's mean by 0.9 uV, the fitted trip point by 0.4 uV and the hand-back error by
+  0.00007 (the three corners).
+- The 20 ns limit at tt samples 4 and 5, ss samples 4 and 6 and ff samples 1 and 4 (eight runs
+  at once): all completed in 1059 to 1081 CPU s, with 0 wrong decisions, 0 decision errors and
+  the figures of the CI run of commit 5ce33cc for OUT's mean after trim and OUT's settling
+  (ss sample 4: 94.55 against 94.6 uV; ss sample 6: 79.37 against 79.3 uV).
+- A 40 ns limit (window to 970 us) stopped the `cal` deck at tt, sample 1, in the supply ramp
+  at 38.39 us ("timestep too small"); the runs at ss and ff were then stopped.
+- `cal_ramp` (tt, 1 ms ramp) with the 20 ns limit, with the window through the whole run and with
+  the window from 800 us (BIASOK rose at 825 us): both completed, in 1413 and 1279 CPU s. With
+  the window from 800 us: BIASOK at 825.3 us, DONE 837.7 us after it, 0.678 mV held after trim
+  (OUT's mean 0.684, against 0.680 in CI).
+- `comp_int4` with the 20 ns limit (strobe guide, 20 us ramp): 324, 337 and 326 CPU s at tt, ss
+  and ff; trip points -0.0600, -0.0269 and -0.1168 mV against -0.060, -0.026 and -0.120 in CI,
+  against the period mean -0.0871, -0.0558 and -0.1332 against -0.087, -0.055 and -0.136.
+- CPU time on one thread, the `cal` deck with the 20 ns limit (1.225 ms), sample 1, two runs on
+  the 8 cores and nothing else: 1061 CPU s at tt and 1109 at ss, 14.4 and 15.1 CPU minutes per
+  simulated ms. Eight runs at once gave 1022 and 1053, so the runs hardly slow each other.
+- Taken: the calibration decks (`cal`, `cal_ramp`) and `comp_int4` step at up to 20 ns; the
+  decks with a tone keep 10 ns (attempt 9); `response` adds the window to the tone guide until
+  970 us; `cal_ramp` has the window from 800 us; the `cal` deck keeps it through the supply ramp
+  (leaving it out there saved 1.7% and was run at tt alone), and raises EN 10 us after the ramp
+  in place of 20 (a run at ss and one at ff to 200 us: CAL rose at 115 us and INT_RESET fell at
+  147 us), so it ends at 1.215 ms.
+
 ## Where the time goes
 - The `cal` deck of sample 1 at tt and at ss, two runs on the 8 cores and nothing else (decks of
   commit 486d091): 873 and 875 CPU s for 1.12 ms, 13.0 CPU minutes per simulated ms at both
