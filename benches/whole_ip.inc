@@ -13,8 +13,7 @@
 .param tramp=100u
 
 * Trapezoidal integration for the whole IP: with gear its transient stopped at 35 to 101 us.
-* The decks also cap the time step at 10 ns (20 ns where nothing slews), and each includes the
-* step guide for its kind.
+* The decks also cap the time step at 10 ns, and each includes the step guide for its kind.
 * KLU factors the matrix at ss in a sixth of Sparse's time; it breaks .noise, which these decks
 * never run.
 .option method=trap klu

@@ -112,9 +112,8 @@ The kit's PSP103 has no Newton limiting, and ngspice 45 restarts it from a diver
 a rejected step, so a whole-IP transient stops for good wherever one step crosses a fast
 switching edge. The circuits are built so that no node is left floating and every regeneration
 is current-limited and loaded, the clock phases have 10 to 30 ns edges, and the whole-IP decks
-start from a 100 us supply ramp, cap the step at 10 ns and factor the matrix with KLU. The
-calibration decks (`cal`, `cal_ramp`), where IN sits at VREF and no OTA slews, cap it at 20 ns.
-Each deck also carries a time-step guide, sources whose corners are breakpoints, typed out by
+start from a 100 us supply ramp, cap the step at 10 ns and factor the matrix with KLU.
+`comp_int4`, whose OUT ramps slowly, caps it at 20 ns. Each deck also carries a time-step guide, sources whose corners are breakpoints, typed out by
 `tools/stepgen.py` for its kind of deck:
 
 | Guide | Decks | Breakpoints |
@@ -122,7 +121,7 @@ Each deck also carries a time-step guide, sources whose corners are breakpoints,
 | `benches/time_steps_strobe.inc` | `comp_int4`, `vbp_ripple` | every 10 ns for 300 ns after each CLK fall, where the comparator regenerates, and every 20 ns for 160 ns after each CLK rise |
 | `benches/time_steps_quiet.inc` | `cal`, `cal_ramp` | every 20 ns for 160 ns after each CLK edge |
 | `benches/time_steps_tone.inc` | `filter`, `model_gain`, `response` | every 20 ns through the period, for the OTAs' recovery from slew |
-| `benches/time_steps_window.inc` | `cal`, `cal_ramp`, `response` | added to the above while the comparator strobes: every 10 ns for 300 ns after each CLK fall, for the periods that the deck states |
+| `benches/time_steps_window.inc` | `cal`, `cal_ramp`, `response` | added to the above while the comparator strobes: every 10 ns for 300 ns after each CLK fall, from the start to 13 to 17 us after DONE |
 
 The comparator's decisions need the short steps after the CLK fall: with the 10 ns step limit
 alone its trip point moved by about 1.5 mV. With a tone, each OTA slews at every phase edge and a
@@ -136,12 +135,15 @@ against 437 before. The co-simulated logic runs at 1 ns resolution, because ngsp
 by some ps after a rejected step and the Icarus shim reports any backup beyond one tick as a time
 reversal.
 
-CPU time on one thread (R10), from the `cal` deck of samples 1 at tt and ss with two runs on the
-8 cores and nothing else running (the decks of commit 486d091): 873 and 875 CPU s for 1.12 ms, 13.0
-CPU minutes per simulated ms at both corners, against the aim of 8 at tt and 10 at ss (listed,
-`whole_ip_speed`). Before KLU, the new guides and the merged int1 the same figures were 17 at tt
-and 30 to 34 at ss. 80% of the time is the matrix load, 1.05 ms a Newton iteration, with 2.9
-iterations a time point and about 400 time points a clock period.
+CPU time on one thread (R10), from the `cal` deck of sample 1 at tt and ss with two runs on the
+8 cores and nothing else (the deck of commit 70b7bc2 with EN 10 us later and the run 10 us
+longer, 1.225 ms): 1061 and 1109 CPU s, 14.4 and 15.1 CPU minutes per simulated ms, against the aim of
+8 at tt and 10 at ss (listed, `whole_ip_speed`). Eight runs at once took 1022 and 1053 CPU s, so
+the runs hardly slow each other. The deck takes about 350 time points a clock period while the
+comparator strobes and 255 after DONE, against 422 and 336 with the 10 ns limit. The same measure
+gave 13.0 CPU minutes per simulated ms at both corners for the decks of commit 486d091, before the
+new comparator, the one-code check and int1's loads on int2 to int4, and 17 at tt and 30 to 34 at
+ss before KLU, the new guides and the merged int1.
 
 CI's wall time. The CI run of commit 5ce33cc took 117 minutes on 8 cores: its benches ran for
 832 minutes in all, of which the 24 `cal` runs took 540 (21 to 24 minutes each with eight runs on
