@@ -284,9 +284,8 @@ Review of the landed circuit
        period. ``offset_after`` and ``offset_before`` are the mean of 20 converter holds; the
        mean of OUT is printed beside them.
      - ``comp_int4_trip`` -0.06, -0.03 and -0.12 mV at tt, ss and ff; ``comp_int4_trip_period``
-       -0.09 to -0.14 mV (schematic). ``offset_after`` in ``cal`` at every corner: at most
-       2.37 mV as the converter holds OUT (ff sample 8, whose comparator trips at -1.61 mV; the
-       stretch of 2 mV is listed), 1.71 at tt and 0.84 at ss, CI run of commit 5ce33cc. Fixed.
+       -0.09 to -0.14 mV (schematic). ``offset_after`` in ``cal`` at every corner, read against
+       VREF at the hold: at most 1.714 mV at ff (sample 8), 1.172 at tt (sample 4) and 1.022 at ss (sample 7), CI run of commit a70824c. Fixed.
    * - G3
      - The latch's tail source switches on VBP: 51.6 mV peak to peak on VBP while strobing at tt,
        11.5 uA on the OTAs' supply, 3.0 mV on VREF; int1's held value moves 0.21 mV.
@@ -347,6 +346,8 @@ Review of the landed circuit
        minutes on 8 cores); 13.0 CPU minutes per simulated ms at tt and ss, against an aim of 8
        and 10 (listed, ``whole_ip_speed``); ``doc/attempts/whole_ip_transient.md``, attempts 12
        to 15. With the check state, the new comparator and the 1.265 ms ``cal`` deck the CI run
-       of commit 5ce33cc took 117 minutes, and that of 99dd61b, with ``cal_ramp`` started
-       earlier and int1's configuration beside the whole IP's, 107 minutes (6440 s), against at
-       most 90 (listed, ``whole_ip_speed``). Fixed, but for the speed.
+       of commit 5ce33cc took 117 minutes, that of 99dd61b, with ``cal_ramp`` started earlier
+       and int1's configuration beside the whole IP's, 107 minutes (6440 s), and that of a70824c,
+       with the strobe window only while the comparator strobes and a 1.225 ms ``cal`` deck,
+       96 minutes, against at most 90 (listed, ``whole_ip_speed``; attempt 16). Fixed,
+       but for the speed.

@@ -54,17 +54,17 @@ Toggle EN after a temperature change of 30 K: at the edge of the trim range a pa
 
 ## Results
 
-The figures below come from the `signoff run` of `.ci/run` on a clean clone of commit 5ce33cc
-(117 minutes on 8 cores, 7026 s) unless the Run column names another run. That run ended SIGNOFF
-FAIL only because `cal_out_settle`, listed until then, was met in all 24 runs, so its pending row
-had to go; int1's own configuration ended SIGNOFF PASS. Commit 99dd61b changes no circuit or
-measurement: it removes that row, lists the missed stretch of `offset_after`, ends the `cal_ramp`
-run at 1.77 ms in place of 1.8, and starts that run earlier (see "Simulating the whole IP"). The
-whole-IP rows simulate int1's merged extraction with every other block from its schematic;
-signoff labels every row of the models configuration "on the schematic", and the View column
-gives the view. `signoff/pending` gives the reason for every open row. `offset_after` and
-`offset_before` are the mean of 20 holds of the converter's sampling capacitor (the mean of OUT
-over the same window is printed beside them).
+The figures below come from the `signoff run` of `.ci/run` on a clean clone of commit a70824c
+(96 minutes on 8 cores, 5742 s) unless the Run column names another run. That run
+ended SIGNOFF OPEN, and int1's own configuration SIGNOFF PASS. The whole-IP rows simulate
+int1's merged extraction with every other block from its schematic; signoff labels every row of
+the models configuration "on the schematic", and the View column gives the view.
+`signoff/pending` gives the reason for every open row. `offset_after` and `offset_before` are
+the mean of 20 holds of the converter's sampling capacitor, each against VREF at the instant of
+the hold (the mean of OUT over the same window is printed beside them). Until commit 70b7bc2
+VREF was read 50 ns after the hold, after the CLK fall had kicked it by about 0.5 mV
+(`doc/failures.md`), so those readings of earlier runs were up to 0.5 mV off in either
+direction.
 
 ![OUT during the supply ramp, the calibration and a 10 kHz tone at tt](doc/response_tt.png)
 
@@ -75,20 +75,20 @@ over the same window is printed beside them).
 | gain_5k | +-0.5 dB | -0.052 dB at tt | as main_all | CI | met |
 | atten_40k | at least 40 dB | 45.23 dB at ss | as main_all | CI | met |
 | idd | at most 40 uA | 35.8 uA at tt | whole IP | CI | met |
-| noise, model_gain | 120 uVrms, +-0.2 dB | 62.47 uVrms at ff, +0.063 dB at tt | model | CI | met |
-| offset_after | at most 4 mV (stretch 2) | 2.373 mV at ff sample 8 (mean of OUT 1.675); ss 0.842 (sample 5), tt 1.705 (sample 4) | whole IP, extracted int1, 8 samples a corner | CI | met; stretch missed at ff sample 8 (listed) |
-| offset_before | reported | 4.646 mV at ff sample 4 (ss 4.221, tt 4.534) | as offset_after | CI | reported |
+| noise, model_gain | 120 uVrms, +-0.2 dB | 62.47 uVrms at ff, +0.064 dB at tt (ss +0.045, ff +0.060) | model; the transistor gain from the whole IP, extracted int1 | CI | met |
+| offset_after | at most 4 mV (stretch 2) | 1.714 mV at ff sample 8 (mean of OUT 1.686); ss 1.022 (sample 7), tt 1.172 (sample 4, mean of OUT 1.190) | whole IP, extracted int1, 8 samples a corner | CI | met; stretch met in all 24 runs |
+| offset_before | reported | 5.297 mV at ff sample 4 (ss 4.375 at sample 4, tt 4.863 at sample 4) | as offset_after | CI | reported |
 | cal_done | at most 1000 us | 837 us after EN in all 24 runs | as offset_after | CI | met |
 | cal_wrong_decisions | 0 | 0 in all 24 runs | as offset_after | CI | met |
-| cal_decision_errors | 0 | 0 in all 24 runs; the least margin -0.119 mV (ff sample 1), against -0.3 | as offset_after | CI | met |
-| cal_out_settle | at most 750 uV | 94.6 uV at ss sample 4 (ss sample 6: 79.3) | as offset_after | CI | met |
-| cal_handback | +-0.05 | +0.0116 at ff sample 7 | as offset_after | CI | met |
-| cal_ramp_offset, cal_ramp_done | 4 mV, 1000 us | 1.198 mV (mean of OUT 0.680), 837.7 us after BIASOK, at tt | whole IP, extracted int1, 1 ms supply ramp | CI | met |
+| cal_decision_errors | 0 | 0 in all 24 runs; the least margin -0.119 mV (ff sample 1), -0.112 at tt (sample 5), -0.064 at ss (sample 1), against -0.3 | as offset_after | CI | met |
+| cal_out_settle | at most 750 uV | 94.6 uV at ss sample 4 (tt 41.6, ff 61.8 at sample 2) | as offset_after | CI | met |
+| cal_handback | +-0.05 | -0.0180 at tt sample 8, read 160 to 180 us after the step | as offset_after | CI | met |
+| cal_ramp_offset, cal_ramp_done | 4 mV, 1000 us | 0.678 mV (mean of OUT 0.684), 837.7 us after BIASOK at tt | whole IP, extracted int1, 1 ms supply ramp | CI | met |
 | pm_int1 to pm_int4 | at least 55 deg | 62.7, 82.5, 78.6, 81.9 deg at ff; ss 65.1, 86.3, 82.4, 84.9 | double injection; int1 extracted | CI | met |
 | pm_int1 of signoff/int1.toml | at least 55 deg | 62.68 deg at ff (tt 64.67, ss 65.07) | extracted int1 | CI of commit 99dd61b | met |
 | comp_offset | sigma at most 0.8 mV | 0.486 mV at ff (0.468 to 0.486) over 30 samples | schematic | CI | met |
-| comp_int4_trip | +-0.5 mV | -0.120 mV at ff (tt -0.060, ss -0.026), against OUT held before the hold | schematic | CI | met |
-| comp_int4_trip_period | +-0.5 mV | -0.136 mV at ff, against OUT's period mean | schematic | CI | met |
+| comp_int4_trip | +-0.5 mV | -0.117 mV at ff (tt -0.060, ss -0.027), against OUT held before the hold | schematic | CI | met |
+| comp_int4_trip_period | +-0.5 mV | -0.133 mV at ff (tt -0.087, ss -0.056), against OUT's period mean | schematic | CI | met |
 | comp_kickback, comp_resolve | 0.5 mV, 200 ns | 0.156 mV at ff, 133 ns at ss | schematic | CI | met |
 | vbp_ripple | at most 1 mV | 0.0108 mV at ff (tt 0.0106, ss 0.0103) | schematic | CI | met |
 | trim_drift | at most 4 mV | 1.628 mV at ss sample 5 (calibrated cold, held to 85 C) | schematic, 8 samples at ss and ff | CI | met |
@@ -135,27 +135,26 @@ against 437 before. The co-simulated logic runs at 1 ns resolution, because ngsp
 by some ps after a rejected step and the Icarus shim reports any backup beyond one tick as a time
 reversal.
 
-CPU time on one thread (R10), from the `cal` deck of sample 1 at tt and ss with two runs on the
-8 cores and nothing else (the deck of commit 70b7bc2 with EN 10 us later and the run 10 us
-longer, 1.225 ms): 1061 and 1109 CPU s, 14.4 and 15.1 CPU minutes per simulated ms, against the aim of
-8 at tt and 10 at ss (listed, `whole_ip_speed`). Eight runs at once took 1022 and 1053 CPU s, so
-the runs hardly slow each other. The deck takes about 350 time points a clock period while the
-comparator strobes and 255 after DONE, against 422 and 336 with the 10 ns limit. The same measure
-gave 13.0 CPU minutes per simulated ms at both corners for the decks of commit 486d091, before the
-new comparator, the one-code check and int1's loads on int2 to int4, and 17 at tt and 30 to 34 at
-ss before KLU, the new guides and the merged int1.
+CPU time on one thread (R10), from the `cal` deck of commit a70824c (1.225 ms), sample 1, with
+eight runs on the 8 cores: 1166 CPU s at tt and 1192 at ss, 15.9 and 16.2 CPU minutes per
+simulated ms, against the aim of 8 at tt and 10 at ss (listed, `whole_ip_speed`). The runs hardly
+slow each other: the same deck with a 20 ns step limit took 1022 and 1053 CPU s with eight runs
+at once and 1061 and 1109 with two (14.4 and 15.1 CPU minutes per simulated ms), but that limit
+stopped two of CI's 24 runs and was not kept. The deck takes about 420 time points a clock period
+while the comparator strobes and 336 after DONE. The same measure gave 13.0 CPU minutes per
+simulated ms at tt and ss for the lighter decks and circuit of commit 486d091, and 17 at tt and 30
+to 34 at ss before KLU, the new guides and the merged int1.
 
-CI's wall time. The CI run of commit 5ce33cc took 117 minutes on 8 cores: its benches ran for
-832 minutes in all, of which the 24 `cal` runs took 540 (21 to 24 minutes each with eight runs on
-the machine, against about 16 at the rate measured with two), `filter` 85, `model` 42, `comp_offset` 38, `response` 30
-and `cal_ramp` 30. signoff starts the benches in the order of their first row, the locked rows'
-first, so `cal_ramp` started 83 minutes in, behind the block benches, and ended last. Its rows
-now come first among the project's own, so it starts as soon as the last locked bench has
-started, and int1's configuration runs beside the whole IP's. The CI run of commit 99dd61b
-took 107 minutes (6440 s), ended SIGNOFF OPEN and SIGNOFF PASS, and gave the same figures in
-the rows compared with the run before (every whole-IP row, `comp_int4_trip`, `comp_offset`,
-`trim_drift` and `vbp_ripple`). The bound of 90 minutes and the aim of 60 are not met (listed, `whole_ip_speed`):
-the bench runs alone fill the 8 cores for 104 minutes.
+CI's wall time on 8 cores, a clean clone each: 117 minutes for commit 5ce33cc, 107 for 99dd61b
+(`cal_ramp` started earlier, int1's configuration beside the whole IP's), 100 for c23d820 and
+96 for a70824c (5742 s). The bench runs fill the 8 cores: signoff starts the
+benches in the order of their first row, the locked rows' first, and keeps every core busy
+until the last runs. The 24 `cal` runs are two thirds of the work. Since commit a70824c the
+strobe window ends 13 us after DONE, the quiet guide follows, the hand-back is read 160 to 180 us
+after IN's step, and the deck ends at 1.225 ms in place of 1.265, which saves about 5% of each
+run; `comp_int4` steps at up to 20 ns. A 20 ns step limit in the calibration decks (commit
+70b7bc2) brought CI to 88 minutes, but two of its 24 `cal` runs stopped, so it was not kept. The
+bound of 90 minutes and the aim of 60 are not met (listed, `whole_ip_speed`).
 
 The whole-IP transients stay fragile: a change to any cell or guide moves every time step, and a
 run that completed before can stop elsewhere with "timestep too small". `filter` stopped at two

@@ -462,3 +462,14 @@ corner named.
 - Fix: the held value is still read 50 ns after the hold, and VREF at the hold itself
   (`held_samples` in `benches/measure.py`, with a test where VREF steps by 0.5 mV right after
   each hold). `offset_before` and `cal_ramp_offset` read the same way.
+
+## A 20 ns step limit stopped two calibration runs
+- Symptom: with the `cal` deck's step limit raised from 10 to 20 ns, nine runs outside CI
+  completed, but in CI's 24 ss sample 8 stopped at 43.73 us in the supply ramp and ff sample 5
+  at 880.17 us, 174 ns after a CLK fall ("timestep too small", commit 70b7bc2).
+- Cause: not traced. The two stops lie at the two sites where earlier traces found the kit's
+  PSP103 Newton iterate running away (the bias turning on in the ramp, the latch regenerating),
+  so the guide's windows alone do not hold every mismatch draw there once steps may grow to
+  20 ns.
+- Fix: `cal` and `cal_ramp` keep the 10 ns limit; only `comp_int4`, which has no mismatch run
+  and completed with 20 ns in CI, takes it (doc/attempts/whole_ip_transient.md, attempt 16).

@@ -185,12 +185,17 @@ The `filter` deck (10, 5 and 40 kHz at 1 Vpp, calibration idle) at the five cros
 - CPU time on one thread, the `cal` deck with the 20 ns limit (1.225 ms), sample 1, two runs on
   the 8 cores and nothing else: 1061 CPU s at tt and 1109 at ss, 14.4 and 15.1 CPU minutes per
   simulated ms. Eight runs at once gave 1022 and 1053, so the runs hardly slow each other.
-- Taken: the calibration decks (`cal`, `cal_ramp`) and `comp_int4` step at up to 20 ns; the
-  decks with a tone keep 10 ns (attempt 9); `response` adds the window to the tone guide until
-  970 us; `cal_ramp` has the window from 800 us; the `cal` deck keeps it through the supply ramp
-  (leaving it out there saved 1.7% and was run at tt alone), and raises EN 10 us after the ramp
-  in place of 20 (a run at ss and one at ff to 200 us: CAL rose at 115 us and INT_RESET fell at
-  147 us), so it ends at 1.215 ms.
+- `.ci/run` on a clean clone of commit 70b7bc2 (`cal` and `cal_ramp` at 20 ns, `cal` with EN
+  10 us after the ramp and ending at 1.215 ms): 88 minutes (5266 s), but two of the 24 `cal`
+  runs stopped with "timestep too small": ss sample 8 at 43.73 us, in the supply ramp, and ff
+  sample 5 at 880.17 us, 174 ns after a CLK fall, inside the window where the latch regenerates.
+  The other 22 ran in 1040 to 1150 s each. `cal_ramp` and `comp_int4` completed.
+- Taken: `comp_int4` steps at up to 20 ns, since its runs have no mismatch and completed in CI
+  with the same figures. `cal` and `cal_ramp` keep the 10 ns limit, the strobe window runs from
+  the start to 13 us after DONE in `cal` and 17 us in `cal_ramp`, and the quiet guide follows; up
+  to the window's end they place the breakpoints of the strobe guide. `cal` keeps EN 20 us after
+  the ramp, reads the hand-back 160 to 180 us after the step and ends at 1.225 ms. `response`
+  adds the window to the tone guide until 970 us.
 
 ## Where the time goes
 - The `cal` deck of sample 1 at tt and at ss, two runs on the 8 cores and nothing else (decks of
