@@ -8,8 +8,9 @@ comp behind the real int4: trip point against OUT at the strobe, VREF through 1 
 * X3, so OUT follows X3 and crosses the trip point on the way up and on the way down.
 * benches/post.py reads the decisions against OUT - VREF at each strobe.
 
-* Trapezoidal integration, KLU, a 20 ns step cap and the strobe guide after each CLK edge, as in
-* the calibration decks. OUT ramps slowly and no OTA slews.
+* Trapezoidal integration, KLU, a 20 ns step cap and the strobe guide after each CLK edge. OUT
+* ramps slowly and no OTA slews; the calibration decks keep 10 ns, which two of their mismatch
+* runs needed, while these runs have no mismatch and completed with 20 ns at tt, ss and ff.
 .option method=trap klu
 .include benches/time_steps_strobe.inc
 
