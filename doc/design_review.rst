@@ -262,17 +262,19 @@ Review of the landed circuit
        the trip point.
      - costs offset_after where the offset is small, the most likely case
      - After bit 0 the search holds one code more, the code above a kept bit 0 or the code
-       below a dropped one, for 64 cycles, and moves back by one code if OUT is below VREF there.
-       A close decision the wrong way leaves the search on the code next to the right one, so
-       the check recovers it. DONE comes 837 us after EN (416 cycles). The review's draw is not
+       below a dropped one, for 64 cycles, and moves down by one code if OUT is below VREF there.
+       A close decision the wrong way in the first four trials leaves the search on the code next
+       to the right one, so the check recovers it; one in bit 0 or in the check leaves the code
+       one step off. DONE comes 837 us after EN (416 cycles). The review's draw is not
        in CI's set and was not rerun, so the cause of its decision is not traced; the two
        mechanisms that could move a decision by about a millivolt, the period mean (G2) and the
        bias kick (G3), are removed.
      - ``logic_bench``: a wrong MSB decision each way at the mid code, a wrong bit-2 decision, and
-       a wrong check decision, which costs one code. ``cal_decision_errors`` (the margin of each
-       of the six decisions against the trip point that best separates the run's strobes, none
-       wrong by more than 0.3 mV) at every corner over the 8 samples: 0 in all 24 runs, the
-       least margin -0.119 mV (ff sample 1), CI run of commit 5ce33cc. Fixed.
+       a wrong check decision, which costs one code; no case has a wrong bit-0 decision.
+       ``cal_decision_errors`` (the margin of each of the six decisions against the trip point
+       that best separates the run's strobes, none wrong by more than 0.3 mV) at every corner
+       over the 8 samples: 0 in all 24 runs, the least margin -0.119 mV (ff sample 1), CI run of
+       commit 5ce33cc. Fixed.
    * - G2
      - The preamplifier averages OUT over about three periods; at ff the mean sits 1.77 mV above
        the held value that a converter samples (``comp_int4_trip`` -1.30 mV).
@@ -351,3 +353,24 @@ Review of the landed circuit
        with the strobe window only while the comparator strobes and a 1.225 ms ``cal`` deck,
        96 minutes, against at most 90 (listed, ``whole_ip_speed``; attempt 16). Fixed,
        but for the speed.
+
+Review of the calibrated IP
+---------------------------
+
+Of this review's cases, only the one below is in the table so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - H2
+     - README: OUT valid from 300 ns after CLK rises, where int3's kick still settles; no
+       converter rate.
+     - misleads a user
+     - README: valid at CLK-high's end, for a converter sampling every period.
+     - Text only; no run.

@@ -18,10 +18,12 @@ module sar_cal (
     // 416 cycles in all. The MSB trial keeps the mid code, so the ladder settles from the reset
     // for 80 cycles before the first decision.
     //
-    // A close decision that goes the wrong way leaves the search on the code next to the right one,
-    // at the edge of the range it was left with (a low MSB on a part that wants 16 ends on 15). The
-    // check holds the code on the other side of the last decision and moves back by one code when
-    // OUT is below VREF there, so one such decision costs nothing.
+    // A close decision that goes the wrong way in one of the first four trials leaves the search on
+    // the code next to the right one, at the edge of the range it was left with (a low MSB on a part
+    // that wants 16 ends on 15). The check holds the code one step past bit 0's trial code in the
+    // direction of its decision and moves down by one code when OUT is below VREF there, so such a
+    // decision costs nothing. One in the last trial (bit 0) or in the check leaves the code one step
+    // off: the check looks only further in the direction bit 0 chose, and nothing follows the check.
 
     typedef enum logic [2:0] {IDLE, CLEAR, SETTLE, SEARCH, CHECK, FINISHED} state_t;
 

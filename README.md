@@ -33,17 +33,25 @@ with a 16 um x 16 um cap_cmim unit (0.387 pF). `make budget` prints the choice
 | VDDD | supply | 1.08 to 1.32 V | calibration logic supply |
 | IN | in | VREF +-0.5 V | signal |
 | VREF | in | VDDA/2 | mid-rail reference from outside |
-| OUT | out | VREF +-0.5 V | filter output, loaded by the converter; held by int4 while CLK is high, and valid for sampling from 300 ns after CLK rises until CLK falls |
+| OUT | out | VREF +-0.5 V | filter output, loaded by the converter; held by int4 while CLK is high, and valid for sampling at the end of the CLK-high phase (the benches hold it 20 ns before CLK falls); 300 ns after CLK rises it is still settling from int3's kick |
 | CLK | in | VDDD | 500 kHz, 50% duty |
 | EN | in | VDDD | low holds the logic in reset with the trim at mid code; a rising edge starts calibration |
 | DONE | out | VDDD | high once the trim code is final, until EN falls |
 
+The converter on OUT is 5 pF behind 1 kOhm, and OUT is valid for a converter that samples it in
+every CLK period. Each time the converter connects, its capacitor shares charge with OUT in
+proportion to OUT's change since its last sample, and OTA4 must give that charge back within the
+phase. At 50 kS/s (every tenth period) the held samples at ss are several mV wrong at 10 kHz (a
+design review's run of the whole IP with extracted int1, not in CI). No lower rate is shown valid.
+
 The calibration runs 416 clock cycles after EN and BIASOK: the integrators are emptied for 16
-cycles, the ladder settles for 80, each of the five bits waits 64, and a last 64-cycle check
-holds the code next to the last decision and moves back by one code if OUT is below VREF there,
-so one close decision that went the wrong way costs nothing. DONE comes 837 us after EN. The
-comparator tracks OUT in PH1, holds it from PH1's fall and decides in PH2, so it judges the value
-a converter samples; it draws 3.7 uA while CAL is high and nothing after DONE.
+cycles, the ladder settles for 80, each of the five bits waits 64, and a last 64-cycle check holds
+the code one step past bit 0's trial code in the direction of its decision and moves down by one
+code if OUT is below VREF there. A close decision the wrong way in one of the first four trials
+costs nothing; one in the last trial (bit 0) or in the check leaves the code one step off, because
+the check looks only further in the direction bit 0 chose and nothing follows the check. DONE comes
+837 us after EN. The comparator tracks OUT in PH1, holds it from PH1's fall and decides in PH2, so
+it judges the value a converter samples; it draws 3.7 uA while CAL is high and nothing after DONE.
 
 The trim step follows the input pair's gm, so it moves by -22% at -40 C and +21% at 85 C (1.13 mV
 a step at ss, -40 C, 1.48 at tt, 1.82 at ff, 85 C). A code held across temperature therefore
