@@ -18,7 +18,7 @@ RTL := rtl/sar_cal.sv rtl/sar_cal_cosim.sv
 .DELETE_ON_ERROR:
 .SECONDARY: $(SCHEMATICS) $(SCHEMATICS:.sch=.sym)
 
-STEP_GUIDES := $(foreach kind,tone strobe quiet window,benches/time_steps_$(kind).inc)
+STEP_GUIDES := $(foreach kind,tone strobe quiet window tone_from,benches/time_steps_$(kind).inc)
 
 all: netlists integrators $(PROBES) rtl layout $(STEP_GUIDES)
 

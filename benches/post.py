@@ -19,7 +19,7 @@ CHECK_DECISION = 400                   # the one-code check after bit 0
 CMP_LATENCY = 2                        # cycles of the logic's synchroniser ahead of each decision
 
 # tone schedules: frequency, start and stop of the measured window
-RESPONSE_TONE = (10e3, 1.21e-3, 1.31e-3)                                  # benches/response.sp
+RESPONSE_TONE = (10e3, 2.03e-3, 2.13e-3)                                  # benches/response.sp
 FILTER_TONES = {"10k": (10e3, 0.35e-3, 0.55e-3), "5k": (5e3, 0.75e-3, 0.95e-3),
                 "40k": (40e3, 1.25e-3, 1.35e-3)}                        # benches/filter.sp
 DECISION_MARGIN_MV = 1.0
@@ -33,7 +33,10 @@ DECISION_ERROR_MV = 0.3
 HANDBACK_AFTER_STEP = (160e-6, 180e-6)   # about four envelopes of the slowest pole pair
 HANDBACK_STEP_MV = 10.0                    # IN's rise that marks the step
 LADDER_DC_GAIN = 1.0
-SETTLING = 250e-6      # from DONE to the window, about six envelopes of the slowest pole pair
+SETTLING = 250e-6      # from the tone's start to its window, about six envelopes of the slowest pole pair
+TONE_START_MV = 10.0   # IN's distance from VREF that marks the tone's start
+MUX_KICK = 1e-6        # after DONE, past the input mux's kick on IN
+TONE_MARK_LAG = 1e-6   # the mark lags the tone's zero phase (0.3 us for 10 mV of a 1 Vpp 10 kHz tone)
 
 
 def gain_db(columns, frequency, start, stop):
@@ -44,12 +47,25 @@ def gain_db(columns, frequency, start, stop):
 
 
 def response(columns):
-    time, done = column(columns, "time"), column(columns, "v(done)")
+    """benches/response.sp: the calibration through the 1 ms ramp, then the 10 kHz tone.
+
+    The tone starts where IN first lies TONE_START_MV from VREF, from MUX_KICK after DONE on (the
+    input mux kicks IN for a few ns as CAL falls). It must start after the residual window that
+    follows DONE, and SETTLING before the gain's window."""
+    figures = cal_ramp(columns)
+    time, vref = column(columns, "time"), column(columns, "v(vref)")
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
-    t_done = first_crossing(time, done, vddd / 2)
-    if t_done > RESPONSE_TONE[1] - SETTLING:
-        raise MeasureError(f"done at {t_done * 1e6:.0f} us leaves the 10 kHz tone too little settling")
-    return {"gain_10k_err_db": gain_db(columns, *RESPONSE_TONE) - IDEAL_10K_DB, "done_us": t_done * 1e6}
+    t_bias = first_crossing(time, column(columns, "v(xdut.biasok)"), vddd / 2)
+    t_done = first_crossing(time, column(columns, "v(done)"), vddd / 2, after=t_bias)
+    t_tone = first_crossing(time, np.abs(column(columns, "v(in)") - vref), TONE_START_MV * 1e-3,
+                            after=t_done + MUX_KICK)
+    if t_tone < t_done + RESIDUAL_AFTER_DONE[1]:
+        raise MeasureError(f"the tone starts at {t_tone * 1e6:.0f} us, inside the residual window after DONE "
+                           f"at {t_done * 1e6:.0f} us")
+    if t_tone - TONE_MARK_LAG > RESPONSE_TONE[1] - SETTLING:
+        raise MeasureError(f"the tone starts at {t_tone * 1e6:.0f} us, too late to settle before its window")
+    return {**figures, "gain_10k_err_db": gain_db(columns, *RESPONSE_TONE) - IDEAL_10K_DB,
+            "done_us": t_done * 1e6, "tone_us": t_tone * 1e6}
 
 
 def filtering(columns):
@@ -153,7 +169,8 @@ def cal(columns):
 
 
 def cal_ramp(columns):
-    """benches/cal_ramp.sp: DONE after the 1 ms supply ramp, and the offset after it."""
+    """The calibration part of benches/response.sp: DONE after the 1 ms supply ramp, and the offset
+    after it."""
     time = column(columns, "time")
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
     offset = (column(columns, "v(out)") - column(columns, "v(vref)")) * 1e3
@@ -309,9 +326,8 @@ def main():
     kind = sys.argv[1] if len(sys.argv) > 1 else ""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        if kind in ("response", "filter", "cal", "cal_ramp", "comp_int4"):
-            measure = {"response": response, "filter": filtering, "cal": cal, "cal_ramp": cal_ramp,
-                       "comp_int4": comp_int4}[kind]
+        if kind in ("response", "filter", "cal", "comp_int4"):
+            measure = {"response": response, "filter": filtering, "cal": cal, "comp_int4": comp_int4}[kind]
             figures = measure(read_wrdata(folder / f"{kind}.data"))
         elif kind == "pm":
             figures = pm(folder)

@@ -13,7 +13,7 @@ VDDD = 1.2
 
 
 def run(t_bias=800e-6, t_done=1605e-6, after_mv=-0.7, stop=1.85e-3):
-    """Columns of benches/cal_ramp.sp: OUT 5 mV off until DONE, then after_mv."""
+    """Columns of the calibration part of benches/response.sp: OUT 5 mV off until DONE, then after_mv."""
     time = np.linspace(0, stop, 18501)
     vref = np.full(time.size, 1.65)
     out = vref + np.where(time < t_done + 20e-6, 5e-3, after_mv * 1e-3)

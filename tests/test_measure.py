@@ -138,27 +138,59 @@ def test_filter_short_run_fails(tmp_path):
         post.filtering(post.read_wrdata(tmp_path / "filter.data"))
 
 
+def response_run(t_bias=825e-6, t_done=1663e-6, tone_from=1.78e-3, gain_db=-2.8, stop=2.14e-3, points=214001):
+    """Columns of benches/response.sp: OUT 5 mV off until 20 us after DONE, then 0.7 mV off, and
+    a 10 kHz tone from tone_from on, through a gain of gain_db; the converter holds every 2 us."""
+    time = np.linspace(0, stop, points)
+    vref = np.full(time.size, 1.65)
+    tones = tone_schedule(time, [(10e3, tone_from, 10 ** (gain_db / 20))])
+    out = np.where(time < tone_from, vref, tones["v(out)"]) + np.where(time < t_done + 20e-6, 5e-3, 0.7e-3)
+    source = np.where(time < tone_from, vref, tones["v(in)"])
+    phase = np.mod(time, 2e-6)
+    track = np.where((phase > 1.3e-6) & (phase < 1.98e-6), 1.0, 0.0)
+    sample = np.interp(np.floor((time - 1.98e-6) / 2e-6) * 2e-6 + 1.98e-6, time, out)
+    return {"time": time, "v(out)": out, "v(in)": source, "v(vref)": vref,
+            "v(done)": np.where(time > t_done, 1.2, 0.0), "v(en)": np.minimum(time / 1e-3, 1) * 1.2,
+            "v(xdut.biasok)": np.where(time > t_bias, 1.2, 0.0), "v(sample)": sample, "v(track)": track}
+
+
+def run_response(tmp_path, monkeypatch, columns):
+    import post
+    write_columns(tmp_path / "response.data", columns)
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    return post.response(post.read_wrdata(tmp_path / "response.data"))
+
+
 def test_response_figures_from_a_known_tone(tmp_path, monkeypatch):
     import post
-    time = np.linspace(0, 1.4e-3, 140001)
-    columns = {"time": time, **tone_schedule(time, [(10e3, 0.0, 10 ** (-2.8 / 20))]),
-               "v(done)": np.where(time > 0.83e-3, 1.2, 0.0)}
-    write_columns(tmp_path / "response.data", columns)
-    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
-    figures = post.response(post.read_wrdata(tmp_path / "response.data"))
+    figures = run_response(tmp_path, monkeypatch, response_run())
     assert figures["gain_10k_err_db"] == pytest.approx(-2.8 - post.IDEAL_10K_DB, abs=0.01)
-    assert figures["done_us"] == pytest.approx(830, abs=1)
+    assert figures["done_us"] == pytest.approx(1663, abs=1)
+    assert figures["tone_us"] == pytest.approx(1780, abs=1)
+    assert figures["done_after_biasok_us"] == pytest.approx(838, abs=1)
+    assert figures["offset_after_mv"] == pytest.approx(0.7, abs=0.01)
 
 
-def test_response_late_done_fails(tmp_path, monkeypatch):
+def test_response_gain_is_read_at_the_tone(tmp_path, monkeypatch):
     import post
-    time = np.linspace(0, 1.4e-3, 1401)
-    columns = {"time": time, "v(out)": np.zeros_like(time), "v(in)": np.zeros_like(time),
-               "v(done)": np.where(time > 1.0e-3, 1.2, 0.0)}
-    write_columns(tmp_path / "response.data", columns)
-    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    figures = run_response(tmp_path, monkeypatch, response_run(gain_db=-3.5))
+    assert figures["gain_10k_err_db"] == pytest.approx(-3.5 - post.IDEAL_10K_DB, abs=0.01)
+
+
+@pytest.mark.parametrize("t_done", [1.71e-3, 1.79e-3])
+def test_response_tone_inside_the_residual_window_fails(tmp_path, monkeypatch, t_done):
     with pytest.raises(MeasureError):
-        post.response(post.read_wrdata(tmp_path / "response.data"))
+        run_response(tmp_path, monkeypatch, response_run(t_done=t_done))
+
+
+def test_response_late_tone_fails(tmp_path, monkeypatch):
+    with pytest.raises(MeasureError):
+        run_response(tmp_path, monkeypatch, response_run(tone_from=1.8e-3))
+
+
+def test_response_without_a_tone_fails(tmp_path, monkeypatch):
+    with pytest.raises(MeasureError):
+        run_response(tmp_path, monkeypatch, response_run(tone_from=3e-3))
 
 
 def cal_run(flip_from=None, flip_to=None, gain=1.0):

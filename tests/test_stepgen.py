@@ -46,3 +46,13 @@ def test_quiet_leaves_the_regeneration_window_out():
 def test_unknown_kind_fails():
     result = subprocess.run([sys.executable, str(ROOT / "tools/stepgen.py"), "nokind"], capture_output=True)
     assert result.returncode != 0
+
+
+def test_tone_from_places_the_tone_guide():
+    match = re.search(r"vtone_step \S+ 0 pulse\(0 0 \{tone_from\} (\d+)n (\d+)n (\d+)n (\d+)n\)",
+                      stepgen.tone_from())
+    rise, width, fall, period = map(int, match.groups())
+    assert (2000 // period) * period == 2000
+    corners = {start + offset for start in range(0, 2000, period)
+               for offset in (0, rise, rise + width, rise + width + fall)}
+    assert corners | {2000} == guide_corners("tone")

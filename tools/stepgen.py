@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Type out a time-step guide of the whole-IP decks: benches/time_steps_KIND.inc, KIND one of
-tone (a tone and no strobe), strobe (strobes and IN at VREF), quiet (no strobe and no tone) or
-window (the strobe guide's short steps for a stated number of periods, added to another guide)."""
+tone (a tone and no strobe), strobe (strobes and IN at VREF), quiet (no strobe and no tone),
+window (the strobe guide's short steps for a stated number of periods, added to another guide) or
+tone_from (the tone guide from a stated time on, added to another guide)."""
 import sys
 
 PERIOD_NS = 2000           # CLK falls at 0 and rises at 1000 in each period of the pattern
@@ -21,6 +22,9 @@ GUIDES = {
 # and a last one whose corners fall at 290 and 300 ns and on two points of every other guide
 WINDOW_PULSES = [(10 + 40 * k, 10, 10, 10) for k in range(7)] + [(290, 10, 700, 20)]
 
+# The late tone guide's pulse source: four corners 20 ns apart in each 80 ns period
+TONE_SPACING_NS = 20
+
 NOTES = {
     "tone": ["* Guide for decks with a tone and no comparator strobe: a breakpoint every 20 ns through",
              "* the period. Each phase edge makes the OTAs slew, and a folding node that comes back",
@@ -39,6 +43,9 @@ NOTES = {
                "* every 10 ns for 300 ns after each CLK fall, from window_from (a CLK fall) for",
                "* window_periods clock periods. Each pulse source holds 0 V and gives its four corners",
                "* a period, and none after its last pulse."],
+    "tone_from": ["* The tone guide from tone_from (a CLK fall) on, for a deck whose tone starts late: a",
+                  "* breakpoint every 20 ns through the period, from a pulse source that holds 0 V and gives",
+                  "* its four corners each 80 ns. Before tone_from it places none."],
 }
 
 
@@ -65,9 +72,18 @@ def window():
     return "\n".join(lines)
 
 
+def tone_from():
+    step = TONE_SPACING_NS
+    return "\n".join(HEADER + NOTES["tone_from"] + [
+        f"vtone_step tone_step 0 pulse(0 0 {{tone_from}} {step}n {step}n {step}n {4 * step}n)",
+        "rtone_step tone_step 0 1meg"])
+
+
 def guide(kind):
     if kind == "window":
         return window()
+    if kind == "tone_from":
+        return tone_from()
     lines = HEADER + NOTES[kind]
     line = "vstep step 0 pwl("
     for point in points(GUIDES[kind]):
@@ -82,6 +98,6 @@ def guide(kind):
 
 if __name__ == "__main__":
     kind = sys.argv[1] if len(sys.argv) > 1 else ""
-    if kind not in GUIDES and kind != "window":
+    if kind not in GUIDES and kind not in ("window", "tone_from"):
         sys.exit(f"stepgen: unknown guide '{kind}'")
     print(guide(kind))
