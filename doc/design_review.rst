@@ -106,10 +106,9 @@ Second review
      - BIASOK also needs VDDA above about 2.7 V (a supply detector in ``bias_cgm``), so the
        logic stays in reset until the OTAs and switches work.
      - ``startup`` prints the supply at which BIASOK rises (2.72 to 2.78 V over the corners).
-       ``cal_ramp``: the whole IP with EN high through a 1 ms supply ramp at tt (rows
-       ``cal_ramp_offset``, ``cal_ramp_done``): BIASOK at 825 us, DONE 806 us later, 0.24 mV
-       after trim (``signoff sim ... cal_ramp --corner tt``, extracted int1, 50 minutes with
-       the machine loaded).
+       ``response`` starts with the whole IP, EN high, through a 1 ms supply ramp at tt
+       (rows ``cal_ramp_offset``, ``cal_ramp_done``): BIASOK at 825.3 us, DONE 837.7 us later,
+       0.678 mV after trim (CI run of commit 5d066ef, extracted int1).
    * - S2
      - Level shifters never run with VDDD low and VDDA high.
      - a stuck shifter stops the filter
@@ -223,7 +222,8 @@ Review of the first cut
        DC run with 1 mV in series with each OTA (R2, R3), a ``cal`` run through a 1 ms supply
        ramp (S1).
      - each can hide a fault in the calibration
-     - Built: ``comp_int4``, the ``offset_gain_ota*`` rows of ``trim``, ``cal_ramp``.
+     - Built: ``comp_int4``, the ``offset_gain_ota*`` rows of ``trim``, the 1 ms ramp (now the
+       first part of ``response``).
      - See R2, R3, R6 and S1.
    * - F10
      - The comparator's preamplifier tail floated while EN was low (found while building the
@@ -357,7 +357,7 @@ Review of the landed circuit
 Review of the calibrated IP
 ---------------------------
 
-Of this review's cases, only the one below is in the table so far.
+Of this review's cases, only those below are in the table so far.
 
 .. list-table::
    :header-rows: 1
@@ -374,3 +374,9 @@ Of this review's cases, only the one below is in the table so far.
      - misleads a user
      - README: valid at CLK-high's end, for a converter sampling every period.
      - Text only; no run.
+   * - H6
+     - CI overran 7200 s for commit bfa47c7 (155 minutes here): ``cal_ramp``, a project row's
+       run, started after every locked run and ended last.
+     - CI fails
+     - ``response`` runs ``cal_ramp``'s sequence before its tone and gives its rows.
+     - CI of 5d066ef: 170 minutes here, slower machine; listed (``whole_ip_speed``).

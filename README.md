@@ -69,7 +69,10 @@ int1's merged extraction with every other block from its schematic; signoff labe
 the models configuration "on the schematic", and the View column gives the view.
 `signoff/pending` gives the reason for every open row. `offset_after` and `offset_before` are
 the mean of 20 holds of the converter's sampling capacitor, each against VREF at the instant of
-the hold (the mean of OUT over the same window is printed beside them). Until commit 70b7bc2
+the hold (the mean of OUT over the same window is printed beside them). The run of `.ci/run` on
+a clean clone of commit 5d066ef (170 minutes on this machine) gave every row but main_tt and idd,
+whose deck changed, the same figure as the run of commit bfa47c7, whose benches are those of
+a70824c; the Run column names it for those two. Until commit 70b7bc2
 VREF was read 50 ns after the hold, after the CLK fall had kicked it by about 0.5 mV
 (`doc/failures.md`), so those readings of earlier runs were up to 0.5 mV off in either
 direction.
@@ -78,11 +81,11 @@ direction.
 
 | Row | Limit | Figure (worst corner) | View | Run | Status |
 |---|---|---|---|---|---|
-| main_tt | +-0.5 dB | +0.161 dB at tt, after calibration (DONE 837 us after EN) | whole IP, extracted int1 | CI | met |
+| main_tt | +-0.5 dB | +0.190 dB at tt, after the calibration with EN high through the 1 ms supply ramp (DONE 837.7 us after BIASOK) | whole IP, extracted int1, the converter holding every period | CI of 5d066ef | met |
 | main_all | +-0.5 dB | +0.175 dB at tt (-0.161 at ss, +0.101 at ff) | whole IP, extracted int1, drawn-like loads on int2 to int4, calibration idle | CI | met |
 | gain_5k | +-0.5 dB | -0.052 dB at tt | as main_all | CI | met |
 | atten_40k | at least 40 dB | 45.23 dB at ss | as main_all | CI | met |
-| idd | at most 40 uA | 35.8 uA at tt | whole IP | CI | met |
+| idd | at most 40 uA | 35.8 uA at tt (35.78, during the tone) | whole IP | CI of 5d066ef | met |
 | noise, model_gain | 120 uVrms, +-0.2 dB | 62.47 uVrms at ff, +0.064 dB at tt (ss +0.045, ff +0.060) | model; the transistor gain from the whole IP, extracted int1 | CI | met |
 | offset_after | at most 4 mV (stretch 2) | 1.714 mV at ff sample 8 (mean of OUT 1.686); ss 1.022 (sample 7), tt 1.172 (sample 4, mean of OUT 1.190) | whole IP, extracted int1, 8 samples a corner | CI | met; stretch met in all 24 runs |
 | offset_before | reported | 5.297 mV at ff sample 4 (ss 4.375 at sample 4, tt 4.863 at sample 4) | as offset_after | CI | reported |
@@ -91,7 +94,7 @@ direction.
 | cal_decision_errors | 0 | 0 in all 24 runs; the least margin -0.119 mV (ff sample 1), -0.112 at tt (sample 5), -0.064 at ss (sample 1), against -0.3 | as offset_after | CI | met |
 | cal_out_settle | at most 750 uV | 94.6 uV at ss sample 4 (tt 41.6, ff 61.8 at sample 2) | as offset_after | CI | met |
 | cal_handback | +-0.05 | -0.0180 at tt sample 8, read 160 to 180 us after the step | as offset_after | CI | met |
-| cal_ramp_offset, cal_ramp_done | 4 mV, 1000 us | 0.678 mV (mean of OUT 0.684), 837.7 us after BIASOK at tt | whole IP, extracted int1, 1 ms supply ramp | CI | met |
+| cal_ramp_offset, cal_ramp_done | 4 mV, 1000 us | 0.678 mV (mean of OUT 0.684), 837.7 us after BIASOK (825.3 us) at tt | whole IP, extracted int1, EN high through a 1 ms supply ramp: the first part of the `response` run | CI of 5d066ef | met |
 | pm_int1 to pm_int4 | at least 55 deg | 62.7, 82.5, 78.6, 81.9 deg at ff; ss 65.1, 86.3, 82.4, 84.9 | double injection; int1 extracted | CI | met |
 | pm_int1 of signoff/int1.toml | at least 55 deg | 62.68 deg at ff (tt 64.67, ss 65.07) | extracted int1 | CI of commit 99dd61b | met |
 | comp_offset | sigma at most 0.8 mV | 0.486 mV at ff (0.468 to 0.486) over 30 samples | schematic | CI | met |
@@ -120,16 +123,18 @@ The kit's PSP103 has no Newton limiting, and ngspice 45 restarts it from a diver
 a rejected step, so a whole-IP transient stops for good wherever one step crosses a fast
 switching edge. The circuits are built so that no node is left floating and every regeneration
 is current-limited and loaded, the clock phases have 10 to 30 ns edges, and the whole-IP decks
-start from a 100 us supply ramp, cap the step at 10 ns and factor the matrix with KLU.
-`comp_int4`, whose OUT ramps slowly, caps it at 20 ns. Each deck also carries a time-step guide, sources whose corners are breakpoints, typed out by
-`tools/stepgen.py` for its kind of deck:
+start from a supply ramp of 100 us (1 ms in `response`), cap the step at 10 ns and factor the
+matrix with KLU. `comp_int4`, whose OUT ramps slowly, caps it at 20 ns. Each deck also carries a
+time-step guide, sources whose corners are breakpoints, typed out by `tools/stepgen.py` for its
+kind of deck:
 
 | Guide | Decks | Breakpoints |
 |---|---|---|
 | `benches/time_steps_strobe.inc` | `comp_int4`, `vbp_ripple` | every 10 ns for 300 ns after each CLK fall, where the comparator regenerates, and every 20 ns for 160 ns after each CLK rise |
-| `benches/time_steps_quiet.inc` | `cal`, `cal_ramp` | every 20 ns for 160 ns after each CLK edge |
-| `benches/time_steps_tone.inc` | `filter`, `model_gain`, `response` | every 20 ns through the period, for the OTAs' recovery from slew |
-| `benches/time_steps_window.inc` | `cal`, `cal_ramp`, `response` | added to the above while the comparator strobes: every 10 ns for 300 ns after each CLK fall, from the start to 13 to 17 us after DONE |
+| `benches/time_steps_quiet.inc` | `cal`, `response` | every 20 ns for 160 ns after each CLK edge |
+| `benches/time_steps_tone.inc` | `filter`, `model_gain` | every 20 ns through the period, for the OTAs' recovery from slew |
+| `benches/time_steps_tone_from.inc` | `response` | added to the above from the tone's start: every 20 ns through the period |
+| `benches/time_steps_window.inc` | `cal`, `response` | added to the above while the comparator strobes: every 10 ns for 300 ns after each CLK fall, from the start to 13 to 17 us after DONE |
 
 The comparator's decisions need the short steps after the CLK fall: with the 10 ns step limit
 alone its trip point moved by about 1.5 mV. With a tone, each OTA slews at every phase edge and a
@@ -155,7 +160,14 @@ to 34 at ss before KLU, the new guides and the merged int1.
 
 CI's wall time on 8 cores, a clean clone each: 117 minutes for commit 5ce33cc, 107 for 99dd61b
 (`cal_ramp` started earlier, int1's configuration beside the whole IP's), 100 for c23d820 and
-96 for a70824c (5742 s). The bench runs fill the 8 cores: signoff starts the
+96 for a70824c (5742 s). Commit bfa47c7, a change of text alone, did not finish within CI's
+7200 s; on this machine it took 155 minutes, with 1.6 times the CPU time of commit 17c4cdf's run,
+and `cal_ramp`, a project row's 1.77 ms run, started only after the last locked run and ended
+12 minutes after the others. Since commit 5d066ef `response` runs that sequence before its tone
+and gives its rows, so the longest run (2.13 ms, 65 minutes here) starts first and one whole-IP
+run fewer is left. Its CI run took 170 minutes on this machine (10004 s in `spec`), where a `cal`
+run took 1925 to 2422 s against 1166 CPU s for commit a70824c (attempt 17 in
+`doc/attempts/whole_ip_transient.md`). The bench runs fill the 8 cores: signoff starts the
 benches in the order of their first row, the locked rows' first, and keeps every core busy
 until the last runs. The 24 `cal` runs are two thirds of the work. Since commit a70824c the
 strobe window ends 13 us after DONE, the quiet guide follows, the hand-back is read 160 to 180 us
@@ -215,7 +227,7 @@ the IHP kit under `$PDK_ROOT`, Python 3 with pip), two commands do all the set-u
 
 | Command | What it does |
 |---|---|
-| `make main` | builds every netlist and the co-simulation model, runs the whole filter at tt (supply ramp, enable, calibration, then a 10 kHz tone), prints its figures and writes `build/main_tt.png` |
+| `make main` | builds every netlist and the co-simulation model, runs the whole filter at tt (EN high through a 1 ms supply ramp, the calibration, then a 10 kHz tone), prints its figures and writes `build/main_tt.png` |
 | `make test` | the Python tests of the model and the measurements, then `signoff run` whole on `signoff/micro_sieve.toml` and, beside it, on int1's layout configuration `signoff/int1.toml` (DRC, LVS, extraction, phase margin and the planted layout fault), whose report follows the first; the worse exit status is kept |
 
 `make budget` reruns the noise pre-analysis, `make layout` draws and extracts int1, `make

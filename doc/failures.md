@@ -473,3 +473,14 @@ corner named.
   20 ns.
 - Fix: `cal` and `cal_ramp` keep the 10 ns limit; only `comp_int4`, which has no mismatch run
   and completed with 20 ns in CI, takes it (doc/attempts/whole_ip_transient.md, attempt 16).
+
+## CI did not finish within its 7200 s
+- Symptom: CI on a clean clone of commit bfa47c7, a text change, did not finish within 7200 s;
+  the same commit took 155 minutes on this machine, where commit a70824c had taken 96.
+- Cause: the machine ran the same simulations with 1.6 times the CPU time, and `cal_ramp`, a
+  project row's 1.77 ms run, started only after the last locked run and ended 12 minutes after
+  the others.
+- Fix: `response` runs `cal_ramp`'s sequence before its tone and gives its rows, so the longest
+  run starts first and one whole-IP run goes (doc/attempts/whole_ip_transient.md, attempt 17).
+  The 24 `cal` runs remain about two thirds of the work; listed, `whole_ip_speed`. CI of commit
+  5d066ef took 170 minutes on this machine, whose `cal` runs were 1.4 times slower again.

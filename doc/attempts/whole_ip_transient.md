@@ -197,6 +197,44 @@ The `filter` deck (10, 5 and 40 kHz at 1 Vpp, calibration idle) at the five cros
   the ramp, reads the hand-back 160 to 180 us after the step and ends at 1.225 ms. `response`
   adds the window to the tone guide until 970 us.
 
+## Attempt 17: CI's 7200 s on a slower machine
+- `.ci/run` on a clean clone of commit bfa47c7 (text changes only) did not finish within CI's
+  7200 s, and took 155 minutes (9150 s in `spec`) on this machine, with 1170 CPU minutes of user
+  time against about 720 for commit 17c4cdf. The `cal` runs took 1701 to 2198 s each. The
+  machine's speed moved from run to run: the first 60 us of the `cal` deck (tt, sample 1, alone)
+  took 58 s and then 79 s, and the load per Newton iteration of the whole IP (347 PSP103
+  devices) ran from 1.85 to 2.6 ms, against 1.05 ms for 326 devices in commit 486d091's measure.
+- In that run `cal_ramp` (1.77 ms, project rows only) started 6577 s in, after the last locked
+  run, and ended last at 9146 s, 12 minutes after the last `cal` run.
+- Variants of the `cal` deck, sample 1, compared on iterations and accepted time points, which
+  are deterministic (wall times moved with the machine):
+
+  | Variant (first 300 or 460 us) | Iterations at tt | Against the deck as is | OUT at the strobes |
+  |---|---|---|---|
+  | As is, 460 us | 283008 | | |
+  | Window breakpoints only 10 to 120 ns after the CLK fall | 265620 | -6% (ss -7%, ff -7%) | within 0.02 mV, the same decisions |
+  | chgtol 1e-13 | 246300 | -13% (ss -15%) | 0.12 mV off at ss |
+  | No guide at all, 10 ns limit | 224953 | -20% (ss -18%) | 0.04 mV off at tt |
+  | itl4 6 or 20 | 283008 | none | |
+  | As is, 300 us | 177734 | | |
+  | 40 ns limit; a 10 MHz sine on 1 pF forces about 10 ns steps through the ramp and 300 ns after each edge | 166012 | -7%, 3% less time | not compared |
+
+  None is taken: the window cut saves too little for the risk of a stop where the latch
+  regenerates (attempt 16), and the others move OUT or gain nothing.
+- Taken: `response` now runs the sequence of `cal_ramp` (EN high through a 1 ms supply ramp, the
+  calibration, 20 holds 40 to 80 us after DONE) and then its 10 kHz tone from 1.78 ms, read over
+  2.03 to 2.13 ms, with the tone guide from the tone's start (`benches/time_steps_tone_from.inc`)
+  and the converter holding every period. `cal_ramp_offset` and `cal_ramp_done` read its figures,
+  so one 2.13 ms run replaces runs of 1.31 and 1.77 ms and starts with the locked rows' benches.
+  The `cal` and `response` time-outs rise to 75 and 120 minutes.
+- `.ci/run` on a clean clone of commit 5d066ef, beside the shared lock: 170 minutes on this
+  machine (10004 s in `spec`), SIGNOFF OPEN with the same four open rows, int1 SIGNOFF PASS.
+  `response` took 3908 s and the `cal` runs 1925 to 2422 s (tt sample 1: 2422 s against 1701 s
+  in bfa47c7's run and 1166 CPU s in a70824c's). Every figure but main_tt (+0.190 dB against
+  +0.161) and idd (35.78 against 35.79 uA) equals that of bfa47c7's run, the cal_ramp rows'
+  included. Scaled by the cal runs' ratio, the same work would take about 120 minutes at the
+  machine's speed in bfa47c7's run and about 82 at a70824c's.
+
 ## Where the time goes
 - The `cal` deck of sample 1 at tt and at ss, two runs on the 8 cores and nothing else (decks of
   commit 486d091): 873 and 875 CPU s for 1.12 ms, 13.0 CPU minutes per simulated ms at both
