@@ -54,9 +54,7 @@ def response(columns):
     follows DONE, and SETTLING before the gain's window."""
     figures = cal_ramp(columns)
     time, vref = column(columns, "time"), column(columns, "v(vref)")
-    vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
-    t_bias = first_crossing(time, column(columns, "v(xdut.biasok)"), vddd / 2)
-    t_done = first_crossing(time, column(columns, "v(done)"), vddd / 2, after=t_bias)
+    t_done = (figures["biasok_us"] + figures["done_after_biasok_us"]) * 1e-6
     t_tone = first_crossing(time, np.abs(column(columns, "v(in)") - vref), TONE_START_MV * 1e-3,
                             after=t_done + MUX_KICK)
     if t_tone < t_done + RESIDUAL_AFTER_DONE[1]:

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from measure import MeasureError  # noqa: E402
 from post import cal_ramp  # noqa: E402
+from converter_holds import converter  # noqa: E402
 
 VDDD = 1.2
 
@@ -17,9 +18,7 @@ def run(t_bias=800e-6, t_done=1605e-6, after_mv=-0.7, stop=1.85e-3):
     time = np.linspace(0, stop, 18501)
     vref = np.full(time.size, 1.65)
     out = vref + np.where(time < t_done + 20e-6, 5e-3, after_mv * 1e-3)
-    phase = np.mod(time, 2e-6)
-    track = np.where((phase > 1.3e-6) & (phase < 1.98e-6), 1.0, 0.0)
-    sample = np.interp(np.floor((time - 1.98e-6) / 2e-6) * 2e-6 + 1.98e-6, time, out)
+    track, sample = converter(time, out)
     return {"time": time, "v(out)": out, "v(vref)": vref, "v(track)": track, "v(sample)": sample,
             "v(done)": np.where(time > t_done, VDDD, 0.0), "v(en)": np.minimum(time / 1e-3, 1) * VDDD,
             "v(xdut.biasok)": np.where(time > t_bias, VDDD, 0.0)}

@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from measure import (MeasureError, crossings, first_crossing, mean_between, read_wrdata,  # noqa: E402
                      tone, worst, wrong_decisions)
+from converter_holds import converter  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -146,9 +147,7 @@ def response_run(t_bias=825e-6, t_done=1663e-6, tone_from=1.78e-3, gain_db=-2.8,
     tones = tone_schedule(time, [(10e3, tone_from, 10 ** (gain_db / 20))])
     out = np.where(time < tone_from, vref, tones["v(out)"]) + np.where(time < t_done + 20e-6, 5e-3, 0.7e-3)
     source = np.where(time < tone_from, vref, tones["v(in)"])
-    phase = np.mod(time, 2e-6)
-    track = np.where((phase > 1.3e-6) & (phase < 1.98e-6), 1.0, 0.0)
-    sample = np.interp(np.floor((time - 1.98e-6) / 2e-6) * 2e-6 + 1.98e-6, time, out)
+    track, sample = converter(time, out)
     return {"time": time, "v(out)": out, "v(in)": source, "v(vref)": vref,
             "v(done)": np.where(time > t_done, 1.2, 0.0), "v(en)": np.minimum(time / 1e-3, 1) * 1.2,
             "v(xdut.biasok)": np.where(time > t_bias, 1.2, 0.0), "v(sample)": sample, "v(track)": track}
@@ -216,10 +215,9 @@ def cal_run(flip_from=None, flip_to=None, gain=1.0):
     cmp = np.interp(last_strobe, time, offset) > 0.4e-3
     if flip_from is not None:
         cmp ^= (time > flip_from) & (time < flip_to)
-    track = np.where((phase > 1.3e-6) & (phase < 1.98e-6), 1.0, 0.0)
-    last_hold = np.floor((time - 1.98e-6) / clock) * clock + 1.98e-6
-    sample = 1.65 + np.interp(last_hold, time, offset + gain * step)
-    columns = {"v(track)": track, "v(sample)": sample, "time": time, "v(out)": 1.65 + offset + gain * step, "v(vref)": np.full_like(time, 1.65),
+    out = 1.65 + offset + gain * step
+    track, sample = converter(time, out)
+    columns = {"v(track)": track, "v(sample)": sample, "time": time, "v(out)": out, "v(vref)": np.full_like(time, 1.65),
                "v(in)": 1.65 + step, "v(done)": np.where(time > done_time, 1.2, 0.0),
                "v(en)": np.where(time > en_time, 1.2, 0.0), "v(xdut.biasok)": np.where(time > 15e-6, 1.2, 0.0),
                "v(xdut.int_reset)": np.where((time > 38e-6) & (time < reset_end), 1.2, 0.0),

@@ -3,6 +3,7 @@
 tone (a tone and no strobe), strobe (strobes and IN at VREF), quiet (no strobe and no tone),
 window (the strobe guide's short steps for a stated number of periods, added to another guide) or
 tone_from (the tone guide from a stated time on, added to another guide)."""
+import functools
 import sys
 
 PERIOD_NS = 2000           # CLK falls at 0 and rises at 1000 in each period of the pattern
@@ -79,11 +80,8 @@ def tone_from():
         "rtone_step tone_step 0 1meg"])
 
 
-def guide(kind):
-    if kind == "window":
-        return window()
-    if kind == "tone_from":
-        return tone_from()
+def repeating(kind):
+    """A guide that repeats one period's breakpoints through the whole run."""
     lines = HEADER + NOTES[kind]
     line = "vstep step 0 pwl("
     for point in points(GUIDES[kind]):
@@ -96,8 +94,16 @@ def guide(kind):
     return "\n".join(lines)
 
 
+# Each guide's builder, by kind
+BUILDERS = {**{kind: functools.partial(repeating, kind) for kind in GUIDES}, "window": window, "tone_from": tone_from}
+
+
+def guide(kind):
+    return BUILDERS[kind]()
+
+
 if __name__ == "__main__":
     kind = sys.argv[1] if len(sys.argv) > 1 else ""
-    if kind not in GUIDES and kind not in ("window", "tone_from"):
+    if kind not in BUILDERS:
         sys.exit(f"stepgen: unknown guide '{kind}'")
     print(guide(kind))
