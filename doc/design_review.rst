@@ -379,4 +379,6 @@ Of this review's cases, only those below are in the table so far.
        run, started after every locked run and ended last.
      - CI fails
      - ``response`` runs ``cal_ramp``'s sequence before its tone and gives its rows.
-     - CI of 5d066ef: 170 minutes here, slower machine; listed (``whole_ip_speed``).
+     - CI of 5d066ef: 170 minutes here, slower machine; CI of 995af54: 155 minutes (9277 s)
+       here, where the locked rows alone would need about 122 minutes at this speed (attempt
+       18); listed (``whole_ip_speed``).

@@ -176,6 +176,15 @@ run; `comp_int4` steps at up to 20 ns. A 20 ns step limit in the calibration dec
 70b7bc2) brought CI to 88 minutes, but two of its 24 `cal` runs stopped, so it was not kept. The
 bound of 90 minutes and the aim of 60 are not met (listed, `whole_ip_speed`).
 
+CI runs on the same machine as the work, and that machine now runs the same decks at 1.7 to 1.9
+times the time of commit a70824c's run: commit 995af54 (three refactors that leave every figure)
+took 155 minutes (9277 s) on a clean clone with nothing else running, where a `cal` run took
+1841 to 2180 s against 1166 CPU s. At that speed the locked rows' runs alone, with every `cal`
+run cut at the end of its residual window, would need about 118 minutes of the 8 cores, and
+about 122 with the build and the fault runs, so CI cannot finish within its 7200 s until the
+machine is faster again; R7's 10 us ramp, which would have saved 90 us a `cal` run, stopped
+three of 24 runs as the bias turned on (attempt 18 in `doc/attempts/whole_ip_transient.md`).
+
 The whole-IP transients stay fragile: a change to any cell or guide moves every time step, and a
 run that completed before can stop elsewhere with "timestep too small". `filter` stopped at two
 crossing corners with guide windows after the edges (attempts 13 and 14) and completes at all

@@ -484,3 +484,14 @@ corner named.
   run starts first and one whole-IP run goes (doc/attempts/whole_ip_transient.md, attempt 17).
   The 24 `cal` runs remain about two thirds of the work; listed, `whole_ip_speed`. CI of commit
   5d066ef took 170 minutes on this machine, whose `cal` runs were 1.4 times slower again.
+
+## CI past its 7200 s with every whole-IP run at half speed
+- Symptom: CI of commit dffea35 (text on 5d066ef) did not finish within 7200 s; on this machine
+  commit 995af54, with the same benches, took 155 minutes (9277 s) with nothing else running.
+- Cause: the machine, on which CI runs too, takes 1.7 to 1.9 times as long for the same decks as
+  in commit a70824c's run (a `cal` run 1841 to 2180 s against 1166 CPU s; 2.56 ms a Newton
+  iteration in the load against 1.05 ms). At that speed the locked rows' runs alone would need
+  about 122 minutes with the build and the fault runs.
+- Fix: none that keeps every row and its accuracy. R7's 10 us ramp stopped three of 24 `cal`
+  runs in the bias turn-on (doc/attempts/whole_ip_transient.md, attempt 18); listed,
+  `whole_ip_speed`.

@@ -235,6 +235,37 @@ The `filter` deck (10, 5 and 40 kHz at 1 Vpp, calibration idle) at the five cros
   included. Scaled by the cal runs' ratio, the same work would take about 120 minutes at the
   machine's speed in bfa47c7's run and about 82 at a70824c's.
 
+## Attempt 18: the machine at about half its former speed
+- The first 60 us of the `cal` deck (tt, sample 1, the netlist that signoff wrote for commit
+  dffea35), alone on the machine: 81.8 s; eight copies at once: 72 to 84 s each, so the runs
+  still do not slow each other. 25331 Newton iterations over 11068 accepted time points; the
+  matrix load took 64.9 of the 80.7 s, 2.56 ms an iteration for the 347 PSP103 devices, against
+  1.05 ms for 326 devices in commit 486d091's measure. A profile of its first 15 us (`perf
+  record`) puts 52% of the samples in the model's evaluation (`eval_0` of the kit's
+  `psp103.osdi`), 11% in libm's pow, log and exp and 5% in the model's Jacobian load.
+- Time points a clock period in the search (140 to 170 us of a 170 us run of the same deck):
+  422. Of them 163 lie in the window of 300 ns after the CLK fall, 83 in the 200 ns after the
+  CLK rise and about 13 at each of the converter's two edges; elsewhere the 10 ns limit sets
+  the step, about 5 points in each 50 ns.
+- R7's own ramp, 10 us with EN 20 us after it, would save 90 us of each 1.225 ms `cal` run
+  (`signoff sim signoff/micro_sieve.toml cal --corner tt,ss,ff --samples 8`, the deck run to
+  70 us): tt samples 1, 6 and 8 stopped at 7.47, 7.51 and 7.48 us ("timestep too small"), as
+  the bias turned on; the other 21 reached 70 us. Not taken: the decks keep the 100 us ramp.
+- `.ci/run` on a clean clone of commit 995af54, beside the shared lock and with nothing else
+  running: 155 minutes (9277 s). Each run's wall time, eight at once on the 8 cores: `cal` 1841
+  to 2180 s, `filter` 2907 to 3006 s, `model` 1405 to 1532 s, `response` 3637 s. `model` took 13
+  minutes a corner in commit 17c4cdf's run and the `cal` runs 1166 CPU s in a70824c's, so the
+  machine now runs the same decks at 1.7 to 1.9 times the time.
+- What the locked rows alone would need at this speed, from the same run's wall times: the 24
+  `cal` runs cut at the end of the residual window (1.04 ms, the least that the 416-cycle search
+  and offset_after allow, about 87% of a run's cost), `filter`, `model`, a 1.31 ms `response`,
+  `pm`, `startup` and `logic` come to about 57000 CPU s, 118 minutes of the 8 cores if they
+  packed without a gap, and about 122 with the build and the fault runs, against CI's 120. The
+  project's own rows and runs (the hand-back, the ramp in `response`, `comp_offset`,
+  `trim_drift`, `comp_int4` and the block benches) add about 15000 CPU s. So no change that keeps
+  every row and its accuracy brings CI under 120 minutes while the machine runs at this speed; at
+  a70824c's speed the same work took 96 minutes.
+
 ## Where the time goes
 - The `cal` deck of sample 1 at tt and at ss, two runs on the 8 cores and nothing else (decks of
   commit 486d091): 873 and 875 CPU s for 1.12 ms, 13.0 CPU minutes per simulated ms at both
